@@ -1,0 +1,513 @@
+"""Tests of benches/measure.py on raw files written here."""
+
+import math
+import shutil
+import statistics
+import subprocess
+import sys
+from pathlib import Path
+
+import numpy as np
+import pytest
+
+SCRIPT = Path(__file__).resolve().parents[1] / "benches" / "measure.py"
+
+REF = 100e-9
+VDD = 1.2
+COLUMNS = 8
+SLOT = 10e-6
+SELECT = 9e-6
+FIRST_RISE = 5e-6
+ROUNDS = 3
+STEP = 0.1e-6
+EDGE = 10e-9
+END = FIRST_RISE + ROUNDS * COLUMNS * SLOT + 10e-6
+
+
+def kind(name):
+    lower = name.lower()
+    if lower == "time":
+        return "time"
+    if lower.startswith("i(") or lower.endswith("#branch"):
+        return "current"
+    return "voltage"
+
+
+def write_raw(path, vectors, binary=True, points=None):
+    names = list(vectors)
+    data = np.column_stack([np.asarray(vectors[name], dtype=float) for name in names])
+
+    header = [
+        "Title: buslinesink measure test",
+        "Plotname: Transient Analysis",
+        "Flags: real",
+        f"No. Variables: {len(names)}",
+        f"No. Points: {len(data) if points is None else points}",
+        "Variables:",
+    ]
+    header += [f"\t{index}\t{name}\t{kind(name)}" for index, name in enumerate(names)]
+
+    if binary:
+        header.append("Binary:")
+        content = ("\n".join(header) + "\n").encode() + data.astype("<f8").tobytes()
+    else:
+        header.append("Values:")
+        rows = []
+        for number, row in enumerate(data):
+            rows.append(f" {number}\t{row[0]:.15e}")
+            rows += [f"\t{value:.15e}" for value in row[1:]]
+            rows.append("")
+        content = ("\n".join(header + rows) + "\n").encode()
+    path.write_bytes(content)
+    return path
+
+
+def run(*arguments):
+    command = [sys.executable, str(SCRIPT), *map(str, arguments)]
+    return subprocess.run(command, capture_output=True, text=True, timeout=120)
+
+
+def figures(result):
+    assert result.returncode == 0, result.stderr
+    values = {}
+    for line in result.stdout.splitlines():
+        name, _, value = line.partition(" = ")
+        values[name] = float(value)
+    return values
+
+
+def failed(result):
+    assert result.returncode != 0
+    assert result.stdout == ""
+    assert result.stderr.strip()
+    return result.stderr
+
+
+def rise_time(round_number, column):
+    return FIRST_RISE + ((round_number - 1) * COLUMNS + column) * SLOT
+
+
+def schedule():
+    return [[rise_time(number, column) for number in range(1, ROUNDS + 1)]
+            for column in range(COLUMNS)]
+
+
+def time_grid(rises, extra=()):
+    edges = [rise + offset for column in rises for rise in column
+             for offset in (-EDGE, EDGE, SELECT - EDGE, SELECT + EDGE)]
+    uniform = np.arange(int(round(END / STEP)) + 1) * STEP
+
+    # round before merging; the ascii writer's 16 digits would print near twins as one instant
+    return np.unique(np.round(np.concatenate([uniform, edges, list(extra)]), 15))
+
+
+def select_wave(time, rises):
+    points, levels = [], []
+    for rise in sorted(rises):
+        points += [rise - EDGE, rise + EDGE, rise + SELECT - EDGE, rise + SELECT + EDGE]
+        levels += [0, VDD, VDD, 0]
+    return np.interp(time, points, levels, left=0, right=0)
+
+
+def triangle(time, peak, half_width, height):
+    return height * np.clip(1 - np.abs(time - peak) / half_width, 0, None)
+
+
+def array_vectors(time, rises, currents, buses=None, current_name="i(vbus{})"):
+    vectors = {"time": time}
+    for column in range(COLUMNS):
+        vectors[current_name.format(column)] = currents[column]
+    for column in range(COLUMNS):
+        vectors[f"v(lsel{column})"] = select_wave(time, rises[column])
+    if buses is not None:
+        for column in range(COLUMNS):
+            vectors[f"v(bus{column})"] = buses[column]
+    return vectors
+
+
+BYPASS = [1, -1, 2, -2, 3, -3, 0, 0]
+CORRECTED = [0.4 + step for step in (0.3, -0.3, 0.6, -0.6, 0, 0, 0.2, -0.2)]
+
+
+def spread_case(path, binary=True, current_name="i(vbus{})"):
+    rises = schedule()
+    bus_peaks = [rise_time(2, 2) + 3e-6, rise_time(1, 4) + 3e-6, rise_time(3, 1) + 3e-6]
+    time = time_grid(rises, bus_peaks)
+    switch = rise_time(2, 0) - 2e-6
+    currents = [REF * (1 + np.where(time < switch, BYPASS[column], CORRECTED[column]) / 100)
+                for column in range(COLUMNS)]
+
+    buses = [np.full_like(time, 0.5) for _ in range(COLUMNS)]
+    buses[5] -= triangle(time, bus_peaks[0], 1e-6, 3e-3)
+    buses[2] += triangle(time, bus_peaks[1], 1e-6, 20e-3)
+    buses[2] += triangle(time, bus_peaks[2], 1e-6, 20e-3)
+
+    vectors = array_vectors(time, rises, currents, buses, current_name)
+    return write_raw(path, vectors, binary)
+
+
+# recovered spread
+
+@pytest.mark.parametrize("binary", [True, False], ids=["binary", "ascii"])
+def test_spread_recovered(tmp_path, binary):
+    raw = spread_case(tmp_path / "spread.raw", binary)
+    values = figures(run("array", raw, "--bypass-at", 2e-6))
+
+    sigma_corr = math.sqrt(0.98 / 7)
+    assert values["sigma_byp_pct"] == pytest.approx(2.0, rel=1e-6)
+    assert values["sigma_corr_pct"] == pytest.approx(sigma_corr, rel=1e-6)
+    assert values["sigma_ratio"] == pytest.approx(2.0 / sigma_corr, rel=1e-6)
+    assert values["worst_err_pct"] == pytest.approx(1.0, rel=1e-6)
+    assert values["settle_excursion_pct"] == pytest.approx(0.0, abs=1e-9)
+    assert values["bus_excursion_mv"] == pytest.approx(3.0, rel=1e-6)
+
+
+def test_spread_of_first_round(tmp_path):
+    raw = spread_case(tmp_path / "spread.raw")
+    values = figures(run("array", raw, "--bypass-at", 2e-6, "--round", 1))
+
+    assert values["sigma_corr_pct"] == pytest.approx(2.0, rel=1e-6)
+    assert values["sigma_ratio"] == pytest.approx(1.0, rel=1e-6)
+    assert values["worst_err_pct"] == pytest.approx(3.0, rel=1e-6)
+    assert values["bus_excursion_mv"] == pytest.approx(20.0, rel=1e-6)
+
+
+def test_spread_with_reference(tmp_path):
+    raw = spread_case(tmp_path / "spread.raw")
+    values = figures(run("array", raw, "--bypass-at", 2e-6, "--ref", 50e-9))
+
+    assert values["sigma_byp_pct"] == pytest.approx(4.0, rel=1e-6)
+    assert values["worst_err_pct"] == pytest.approx(102.0, rel=1e-6)
+
+
+@pytest.mark.parametrize("name", ["I(VBUS{})", "vbus{}#branch"])
+def test_current_name_forms(tmp_path, name):
+    raw = spread_case(tmp_path / "spread.raw", current_name=name)
+    values = figures(run("array", raw, "--bypass-at", 2e-6))
+
+    assert values["sigma_corr_pct"] == pytest.approx(math.sqrt(0.98 / 7), rel=1e-6)
+
+
+def test_bypass_figures_need_instant(tmp_path):
+    raw = spread_case(tmp_path / "spread.raw")
+    values = figures(run("array", raw))
+
+    assert "sigma_byp_pct" not in values
+    assert "sigma_ratio" not in values
+    assert values["sigma_corr_pct"] == pytest.approx(math.sqrt(0.98 / 7), rel=1e-6)
+
+
+# column order
+
+def flat_case(path, rises=None, order=None, buses=False):
+    rises = schedule() if rises is None else rises
+    time = time_grid(rises)
+    currents = [np.full_like(time, REF) for _ in range(COLUMNS)]
+    bus_levels = [np.full_like(time, 0.5) for _ in range(COLUMNS)] if buses else None
+    vectors = array_vectors(time, rises, currents, bus_levels)
+    if order is not None:
+        vectors = {name: vectors[name] for name in order}
+    return write_raw(path, vectors)
+
+
+def test_swapped_pulses(tmp_path):
+    rises = schedule()
+    rises[3][0], rises[4][0] = rises[4][0], rises[3][0]
+    message = failed(run("array", flat_case(tmp_path / "swapped.raw", rises)))
+
+    assert "0 1 2 4 3 5 6 7" in message
+
+
+def test_swapped_pulses_in_judged_round(tmp_path):
+    rises = schedule()
+    rises[3][1], rises[4][1] = rises[4][1], rises[3][1]
+    message = failed(run("array", flat_case(tmp_path / "swapped.raw", rises)))
+
+    assert "round 2" in message
+    assert "0 1 2 4 3 5 6 7" in message
+
+
+def test_missing_pulse_in_judged_round(tmp_path):
+    rises = schedule()
+    del rises[5][1]
+    message = failed(run("array", flat_case(tmp_path / "missing.raw", rises)))
+
+    assert "0 1 2 3 4 6 7" in message
+
+
+def test_judged_round_past_the_run(tmp_path):
+    message = failed(run("array", flat_case(tmp_path / "flat.raw"), "--round", 4))
+
+    assert "round 4" in message
+
+
+def test_slot_spacing(tmp_path):
+    rises = schedule()
+    rises[6][1] += 1e-6
+    failed(run("array", flat_case(tmp_path / "late.raw", rises)))
+
+
+def test_flat_case_passes(tmp_path):
+    values = figures(run("array", flat_case(tmp_path / "flat.raw", buses=True), "--bus"))
+
+    assert values["sigma_corr_pct"] == 0
+    assert values["worst_err_pct"] == 0
+    assert values["bus_excursion_mv"] == 0
+
+
+@pytest.mark.parametrize("family", ["i(vbus{})", "v(lsel{})", "v(bus{})"])
+def test_header_column_order(tmp_path, family):
+    names = ["time"] + [pattern.format(column)
+                        for pattern in ("i(vbus{})", "v(lsel{})", "v(bus{})")
+                        for column in range(COLUMNS)]
+    first, second = names.index(family.format(3)), names.index(family.format(4))
+    names[first], names[second] = names[second], names[first]
+    raw = flat_case(tmp_path / "header.raw", order=names, buses=True)
+    message = failed(run("array", raw))
+
+    assert family.format(4) in message
+
+
+# truncated files
+
+@pytest.mark.parametrize("binary", [True, False], ids=["binary", "ascii"])
+def test_cut_mid_data(tmp_path, binary):
+    raw = spread_case(tmp_path / "cut.raw", binary)
+    content = raw.read_bytes()
+    raw.write_bytes(content[:int(len(content) * 0.7)])
+    message = failed(run("array", raw, "--bypass-at", 2e-6))
+
+    assert "truncated" in message
+
+
+def test_cut_last_bytes(tmp_path):
+    raw = spread_case(tmp_path / "cut.raw")
+    raw.write_bytes(raw.read_bytes()[:-3])
+
+    assert "truncated" in failed(run("array", raw))
+
+
+def test_fewer_points_than_header(tmp_path):
+    time = np.linspace(0, 200e-6, 201)
+    raw = write_raw(tmp_path / "short.raw", {"time": time, "i(vbus)": np.full_like(time, REF)},
+                    binary=False, points=202)
+
+    assert "truncated" in failed(run("hold", raw))
+
+
+@pytest.mark.parametrize("binary", [True, False], ids=["binary", "ascii"])
+def test_header_cut_short(tmp_path, binary):
+    raw = spread_case(tmp_path / "cut.raw", binary)
+    content = raw.read_bytes()
+    raw.write_bytes(content[:content.index(b"v(lsel2)")])
+
+    assert "header" in failed(run("array", raw))
+
+
+# bad inputs
+
+def test_missing_file(tmp_path):
+    assert "no such file" in failed(run("array", tmp_path / "absent.raw"))
+    failed(run("hold", tmp_path / "absent.raw"))
+
+
+def test_missing_vector(tmp_path):
+    rises = schedule()
+    time = time_grid(rises)
+    vectors = array_vectors(time, rises, [np.full_like(time, REF)] * COLUMNS)
+    del vectors["i(vbus6)"]
+    raw = write_raw(tmp_path / "missing.raw", vectors)
+
+    assert "i(vbus6)" in failed(run("array", raw))
+
+
+def test_missing_bus_voltages(tmp_path):
+    raw = flat_case(tmp_path / "flat.raw")
+
+    assert "bus_excursion_mv" not in figures(run("array", raw))
+    assert "v(bus0)" in failed(run("array", raw, "--bus"))
+
+
+def test_hold_vector_missing(tmp_path):
+    time = np.linspace(0, 200e-6, 201)
+    raw = write_raw(tmp_path / "hold.raw", {"time": time, "i(vbus)": np.full_like(time, REF)})
+
+    assert "i(vsink)" in failed(run("hold", raw, "--vector", "i(vsink)"))
+
+
+def test_instant_outside_run(tmp_path):
+    raw = spread_case(tmp_path / "spread.raw")
+
+    assert "outside" in failed(run("array", raw, "--bypass-at", 1e-3))
+    assert "outside" in failed(run("array", raw, "--bypass-at=-1e-6"))
+
+
+def test_hold_window_outside_run(tmp_path):
+    time = np.linspace(0, 200e-6, 201)
+    raw = write_raw(tmp_path / "hold.raw", {"time": time, "i(vbus)": np.full_like(time, REF)})
+
+    assert "outside" in failed(run("hold", raw, "--start", 150e-6))
+    assert "outside" in failed(run("hold", raw, "--start", 250e-6))
+
+
+def test_time_not_increasing(tmp_path):
+    time = np.linspace(0, 200e-6, 201)
+    time[50], time[51] = time[51], time[50]
+    raw = write_raw(tmp_path / "hold.raw", {"time": time, "i(vbus)": np.full_like(time, REF)})
+
+    assert "not increasing" in failed(run("hold", raw, "--start", 0))
+
+
+# worst by magnitude
+
+@pytest.mark.parametrize("sign", [1, -1], ids=["negative_larger", "positive_larger"])
+def test_worst_error_by_magnitude(tmp_path, sign):
+    offsets = [0] * COLUMNS
+    offsets[2], offsets[5] = -3 * sign, 2 * sign
+    rises = schedule()
+    time = time_grid(rises)
+    currents = [np.full_like(time, REF * (1 + offset / 100)) for offset in offsets]
+    raw = write_raw(tmp_path / "worst.raw", array_vectors(time, rises, currents))
+
+    assert figures(run("array", raw))["worst_err_pct"] == pytest.approx(3.0, rel=1e-6)
+
+
+@pytest.mark.parametrize("sign", [1, -1], ids=["rise_larger", "fall_larger"])
+def test_settle_excursion_by_magnitude(tmp_path, sign):
+    rises = schedule()
+    boundary = rise_time(2, 3)
+    peaks = [boundary + 0.5e-6, boundary + 1.5e-6, boundary + 1e-6, boundary + 3e-6,
+             rise_time(1, 3) + 0.5e-6]
+    averaging = [peak + offset for peak in peaks for offset in (-50e-9, 50e-9)]
+    time = time_grid(rises, peaks + averaging)
+    currents = [np.full_like(time, REF) for _ in range(COLUMNS)]
+
+    # counted: serving columns inside the window
+    currents[6] += triangle(time, peaks[0], 0.4e-6, sign * 0.8e-2 * REF)
+    currents[1] -= triangle(time, peaks[1], 0.4e-6, sign * 0.5e-2 * REF)
+
+    # left out: the column in its slot, the one just out of it, past the window, round 1
+    currents[3] += triangle(time, peaks[2], 0.4e-6, 5e-2 * REF)
+    currents[2] -= triangle(time, peaks[2], 0.4e-6, 5e-2 * REF)
+    currents[5] += triangle(time, peaks[3], 0.4e-6, 4e-2 * REF)
+    currents[6] -= triangle(time, peaks[4], 0.4e-6, 6e-2 * REF)
+
+    raw = write_raw(tmp_path / "settle.raw", array_vectors(time, rises, currents))
+    values = figures(run("array", raw))
+
+    # peak of the 100 ns running mean of a triangle with 0.4 us sides
+    assert values["settle_excursion_pct"] == pytest.approx(0.8 * (1 - 0.05 / 0.8), rel=1e-6)
+    assert values["worst_err_pct"] == pytest.approx(0.0, abs=1e-9)
+
+
+@pytest.mark.parametrize("sign", [1, -1], ids=["up_then_down", "down_then_up"])
+def test_drift_by_magnitude(tmp_path, sign):
+    time = np.linspace(0, 200e-6, 401)
+    level = np.interp(time, [0, 20e-6, 60e-6, 120e-6, 200e-6], [0, 0, 0.9, -0.4, -0.4])
+    raw = write_raw(tmp_path / "hold.raw", {"time": time, "i(vbus)": REF * (1 + sign * level / 100)})
+    values = figures(run("hold", raw, "--start", 20e-6))
+
+    assert values["drift_pct"] == pytest.approx(0.4, rel=1e-6)
+
+
+# droop by age
+
+def droop_case(path):
+    rises = schedule()
+    time = time_grid(rises)
+    currents = []
+    for column in range(COLUMNS):
+        starts = np.array([rise_time(0, column)] + rises[column])
+        last = starts[np.searchsorted(starts, time, side="right") - 1]
+        age = time - last - SLOT
+        currents.append(np.where(age < 0, REF, REF * (1 - 0.01 * age / 100e-6)))
+    return write_raw(path, array_vectors(time, rises, currents))
+
+
+def test_droop_by_age(tmp_path):
+    values = figures(run("array", droop_case(tmp_path / "droop.raw")))
+
+    # ages 5 to 65 us at the middle of every slot, the keeper-held bus at ref
+    errors = [0, 0.05, 0.15, 0.25, 0.35, 0.45, 0.55, 0.65]
+    mean = sum(errors) / 8
+    sigma_corr = math.sqrt(sum((error - mean) ** 2 for error in errors) / 7)
+    assert sigma_corr == pytest.approx(statistics.stdev(errors), rel=1e-12)
+
+    assert values["sigma_serving_pct"] == pytest.approx(0.22, abs=0.01)
+    assert values["sigma_serving_pct"] == pytest.approx(0.1 * math.sqrt(56 / 12), rel=1e-6)
+    assert values["sigma_corr_pct"] == pytest.approx(sigma_corr, rel=1e-6)
+    assert values["worst_err_pct"] == pytest.approx(0.65, rel=1e-6)
+    assert values["settle_excursion_pct"] == pytest.approx(0.05, rel=1e-6)
+
+
+# hold
+
+@pytest.mark.parametrize("polarity", [1, -1], ids=["positive", "ngspice_sign"])
+@pytest.mark.parametrize("rate", [-0.004, 0.004], ids=["droop", "rise"])
+def test_hold_linear(tmp_path, polarity, rate):
+    time = np.linspace(0, 200e-6, 801)
+    age = np.clip(time - 20e-6, 0, None) * 1e6
+    current = polarity * REF * (1 + rate * age / 100)
+    raw = write_raw(tmp_path / "hold.raw", {"time": time, "i(vsink)": current}, binary=False)
+    values = figures(run("hold", raw, "--vector", "I(VSINK)", "--start", 20e-6))
+
+    assert values["drift_pct"] == pytest.approx(0.4, rel=1e-6)
+    assert values["droop_rate_pct_per_us"] == pytest.approx(rate, rel=1e-6)
+
+
+def test_hold_defaults(tmp_path):
+    time = np.linspace(0, 150e-6, 301)
+    current = REF * (1 - 0.01 * time / 100e-6)
+    raw = write_raw(tmp_path / "hold.raw", {"time": time, "vbus#branch": current})
+    values = figures(run("hold", raw))
+
+    assert values["drift_pct"] == pytest.approx(1.0, rel=1e-6)
+    assert values["droop_rate_pct_per_us"] == pytest.approx(-0.01, rel=1e-6)
+
+
+# real ngspice output
+
+NGSPICE_DECK = """\
+* measure check
+{sources}
+.control
+set num_threads=1
+tran 0.1u 180u
+write {folder}/array.raw time {vectors}
+set filetype=ascii
+write {folder}/array_ascii.raw time {vectors}
+.endc
+.end
+"""
+
+
+@pytest.mark.skipif(shutil.which("ngspice") is None, reason="ngspice is not on PATH")
+def test_ngspice_raw(tmp_path):
+    sources = []
+    for column in range(COLUMNS):
+        rise = FIRST_RISE + column * SLOT
+        load = 0.5 / (REF * (1 + BYPASS[column] / 100))
+
+        # the source sits from ground to the bus so that the current drawn from the bus is positive
+        sources += [
+            f"vbus{column} 0 bus{column} dc -0.5",
+            f"rload{column} bus{column} 0 {load!r}",
+            f"vlsel{column} lsel{column} 0 pulse(0 {VDD} {rise!r} 10n 10n 9u 80u)",
+        ]
+    vectors = " ".join(f"vbus{column}#branch v(lsel{column}) v(bus{column})"
+                       for column in range(COLUMNS))
+    deck = tmp_path / "array.cir"
+    deck.write_text(NGSPICE_DECK.format(sources="\n".join(sources), folder=tmp_path,
+                                        vectors=vectors))
+    subprocess.run(["ngspice", "-b", str(deck)], capture_output=True, timeout=120, check=True)
+
+    header = (tmp_path / "array.raw").read_bytes().split(b"Binary:")[0].decode()
+    assert "\ti(vbus0)\tcurrent" in header
+
+    for name in ("array.raw", "array_ascii.raw"):
+        values = figures(run("array", tmp_path / name, "--bypass-at", 2e-6, "--bus"))
+        assert values["sigma_byp_pct"] == pytest.approx(2.0, rel=1e-6)
+        assert values["sigma_corr_pct"] == pytest.approx(2.0, rel=1e-6)
+        assert values["worst_err_pct"] == pytest.approx(3.0, rel=1e-6)
+        assert values["settle_excursion_pct"] == pytest.approx(0.0, abs=1e-6)
+        assert values["bus_excursion_mv"] == pytest.approx(0.0, abs=1e-6)

@@ -1,0 +1,73 @@
+# buslinesink
+
+buslinesink is an eight-column bias array for the column buses of a low-power
+image sensor, on IHP SG13G2 (sg13_lv MOS and cap_cmim, 1.08 to 1.32 V, 0 to
+70 C, 1 MHz clock). Each column sinks 100 nA from its bus through a cascoded
+NMOS in weak to moderate inversion. The sink gate sits behind a 2.2 pF coupling
+capacitor that holds a per-column offset, found by auto-zeroing the column
+against one 100 nA reference in its own 10 us slot. This is the sampled-capacitor
+form of floating-gate mismatch trim in a subthreshold mirror. It cancels
+threshold and I0 mismatch at the calibration current. The main figure is the
+column-to-column current spread after correction.
+
+```
+                 VB, VCAS
+ IREF --> bls_ref --------------+------------------------+
+             | ICAL             |                        |
+             |           bls_sinkarray              bls_tmux
+             |           8 x bls_column    OUT[7:0]  bus, line and keeper gates --> BUS[7:0]
+             +--------------------------------------> LINE --> ICAL or PAD
+ CLK RST_N TEST BYP CSEL --> bls_sequencer --> SMP BYPC LSEL CALEN PADEN READY
+```
+
+During slot k the column leaves its bus for the calibration line, its gate is
+tied to its drain, and the column settles as a diode carrying ICAL, a copy of the
+reference. When SMP_k opens the gate voltage stays on Cc. A single keeper, a
+cascoded copy of VB, holds BUS_k while its column is away, so every bus is
+biased at every instant.
+
+## Blocks
+
+| cell | form | file |
+|---|---|---|
+| bls_ref | xschem schematic | xschem/bls_ref.sch |
+| bls_column | xschem schematic | xschem/bls_column.sch |
+| bls_tmux | xschem schematic, typed out by xschem/gen_tmux.tcl | xschem/bls_tmux.sch |
+| bls_pixel | xschem schematic (bench load and test vehicle) | xschem/bls_pixel.sch |
+| bls_sinkarray | SPICE, typed out by spice/gen_sinkarray.tcl | spice/bls_sinkarray.spice |
+| buslinesink | SPICE | spice/buslinesink.spice |
+| bls_sequencer | SystemVerilog | rtl/bls_sequencer.sv |
+
+Ports, slot timing and budgets follow the architecture. The design choices and
+the review of the plan are in doc/design_review.rst, and each design failure met
+on the way has a note in doc/notes/.
+
+## Results
+
+RESULTS_TABLE
+
+## Use
+
+```
+make sim     # array bench at the typical corner, figures printed
+make test    # pytest, then signoff run on each configuration in signoff/
+```
+
+`make all` netlists the schematics, types out the generated files, compiles the
+sequencer for d_cosim and synthesises it onto sg13g2_stdcell. CI runs
+`.ci/run`, which installs what it uses and calls `make test`.
+
+## Sign-off
+
+The project's sign-off is the `signoff` command installed on the machine, which
+the project needs and does not contain. It runs the benches in benches/ at the
+three corners of signoff/buslinesink.limits.toml (a copy of the locked limits)
+and holds each figure to the specification. Only a last line of SIGNOFF PASS is
+signed off. SIGNOFF OPEN means that everything that failed stands in
+signoff/pending, which lists every row not met and every part not built yet.
+
+## Tools
+
+ngspice 45 (with d_cosim and Icarus), xschem, Icarus Verilog, Yosys, Tcl and
+Python 3 with numpy and pytest, on the IHP SG13G2 PDK under $PDK_ROOT. Every
+package named in the specification was served.
