@@ -49,11 +49,17 @@ rcsel0 csel0 0 1k
 rcsel1 csel1 0 1k
 rcsel2 csel2 0 1k
 
+* the d_cosim outputs are zero until the co-simulation first runs, so the run starts
+* from zero with uic and the bypass controls at their reset level instead of from an
+* operating point in which every sink gate would float
+.ic v(bypc0)={vdd} v(bypc1)={vdd} v(bypc2)={vdd} v(bypc3)={vdd}
++ v(bypc4)={vdd} v(bypc5)={vdd} v(bypc6)={vdd} v(bypc7)={vdd}
+
 .control
 save i(vbus0) i(vbus1) i(vbus2) i(vbus3) i(vbus4) i(vbus5) i(vbus6) i(vbus7)
 + v(lsel0) v(lsel1) v(lsel2) v(lsel3) v(lsel4) v(lsel5) v(lsel6) v(lsel7)
 + v(bus0) v(bus1) v(bus2) v(bus3) v(bus4) v(bus5) v(bus6) v(bus7)
-tran 20n 232u
+tran 20n 232u uic
 write array.raw i(vbus0) i(vbus1) i(vbus2) i(vbus3) i(vbus4) i(vbus5) i(vbus6) i(vbus7)
 + v(lsel0) v(lsel1) v(lsel2) v(lsel3) v(lsel4) v(lsel5) v(lsel6) v(lsel7)
 + v(bus0) v(bus1) v(bus2) v(bus3) v(bus4) v(bus5) v(bus6) v(bus7)

@@ -4,8 +4,10 @@ buslinesink supply power, whole circuit with the sequencer on kit standard cells
 .include $PDK_ROOT/ihp-sg13g2/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice
 .include $ROOT/build/syn/bls_sequencer.spice
 
-vdd vdd 0 {vdd}
-rsup vdd vddi 1
+vdd vddi 0 {vdd}
+
+* a femtofarad on every node keeps the standard-cell edges from stalling the time step
+.option cshunt=1e-15
 iref vddi iref 100n
 
 xdut iref pad dut0 dut1 dut2 dut3 dut4 dut5 dut6 dut7
@@ -40,7 +42,8 @@ xbus7 bus7 vddi column_bus
 vbus7 bus7 dut7 0
 
 * sequencer inputs through 1 kOhm: 1 MHz clock, reset for the first 2.2 us
-vclk clksrc 0 pulse(0 {vdd} 0.5u 2n 2n 498n 1u)
+* a repeated PWL keeps every clock corner a breakpoint, which a long PULSE can lose
+vclk clksrc 0 pwl(0 0 0.498u 0 0.5u {vdd} 0.998u {vdd} 1u 0) r=0
 rclk clksrc clk 1k
 vrst rstsrc 0 pwl(0 0 2.2u 0 2.202u {vdd})
 rrst rstsrc rst_n 1k
@@ -55,12 +58,13 @@ xseq clk rst_n test byp csel0 csel1 csel2 smp0 smp1 smp2 smp3 smp4 smp5 smp6 smp
 + calen paden ready vddi 0 bls_sequencer_cells
 
 .control
-save i(vdd) v(lsel0) v(lsel7)
+save i(vdd) v(lsel0) v(vddi)
 tran 20n 150u
-meas tran round_start when v(lsel0)={vdd/2} rise=1
-meas tran round_end when v(lsel7)={vdd/2} fall=1
+let half = 0.5 * vecmax(v(lsel0))
+meas tran round_start when v(lsel0)=$&half rise=1
+meas tran round_end when v(lsel0)=$&half rise=2
 meas tran supply_avg avg i(vdd) from=round_start to=round_end
-let total_uw = -1e6 * {vdd} * supply_avg
+let total_uw = -1e6 * v(vddi)[0] * supply_avg
 print total_uw
 .endc
 .end

@@ -5,7 +5,7 @@ The plan was reviewed before design work by reviewers who had only the
 requirements and the plan. A second review of the plan and the specification
 added three cases (S1 to S3). Each row gives the failing case found, its
 severity, the fix taken or the reason for none, and the test or run that covers
-it. A part not built yet is named as such, and stands in signoff/pending.
+it. A part not built yet is named as such, and stands in the pending list of the sign-off.
 
 .. list-table::
    :header-rows: 1

@@ -46,6 +46,25 @@ on the way has a note in doc/notes/.
 
 RESULTS_TABLE
 
+## Bench run times
+
+CPU time of one run of each bench at the typical corner, with no mismatch, as
+measured by `signoff sim signoff/buslinesink.toml BENCH --corner typical
+--samples 0` on this project's 8-core machine. A run uses one thread.
+
+| bench | runs | CPU time |
+|---|---|---|
+| array | 1 | 45 s |
+| startup | 1 | 12 s |
+| hold | 2 (bus at 0.3 and 0.8 V) | 19 s |
+| busrange | 1 | 7 s |
+| settle | 1 | 9 s |
+| testpad | 1 (two transients inside) | 43 s |
+| power | 1 | POWER_TIME |
+
+The mismatch rows add eight array runs at each corner, so a whole `signoff run`
+makes 27 array runs.
+
 ## Use
 
 ```
