@@ -56,10 +56,13 @@ rcsel2 csel2 0 1k
 + v(bypc4)={vdd} v(bypc5)={vdd} v(bypc6)={vdd} v(bypc7)={vdd}
 
 .control
-save i(vbus0) i(vbus1) i(vbus2) i(vbus3) i(vbus4) i(vbus5) i(vbus6) i(vbus7)
+save i(vdd) v(vdd) i(vbus0) i(vbus1) i(vbus2) i(vbus3) i(vbus4) i(vbus5) i(vbus6) i(vbus7)
 + v(lsel0) v(lsel1) v(lsel2) v(lsel3) v(lsel4) v(lsel5) v(lsel6) v(lsel7)
 + v(bus0) v(bus1) v(bus2) v(bus3) v(bus4) v(bus5) v(bus6) v(bus7)
 tran 20n 232u uic
+meas tran supply_avg avg i(vdd) from=147.5u to=227.5u
+let analog_uw = -1e6 * v(vdd)[0] * supply_avg
+print analog_uw
 write array.raw i(vbus0) i(vbus1) i(vbus2) i(vbus3) i(vbus4) i(vbus5) i(vbus6) i(vbus7)
 + v(lsel0) v(lsel1) v(lsel2) v(lsel3) v(lsel4) v(lsel5) v(lsel6) v(lsel7)
 + v(bus0) v(bus1) v(bus2) v(bus3) v(bus4) v(bus5) v(bus6) v(bus7)

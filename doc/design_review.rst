@@ -77,9 +77,10 @@ it. A part not built yet is named as such, and stands in the pending list of the
        slowed calibration settling.
      - degrades margin
      - ICAL parked on a replica diode, VB decoupled by 3 pF. The array bench
-       still shows a common kick of about 0.6 to 1.2% of the served columns
-       in the 2 us after SMP closes, against a 0.1% budget: the charge that
-       OUT_k brings from its bus lands on G_k and couples to VB through Cc.
+       still shows a common kick of the served columns when SMP closes, 1.2%
+       at typical, 1.8% at fast and 3.4% at slow, against a 0.1% budget: the
+       charge that OUT_k brings from its bus lands on G_k and couples to VB
+       through Cc.
      - array bench figure settle_excursion_pct; row refresh_kick is pending
    * - R9
      - Sequencer power was understated; 26 to 44 flip-flops at 27 fJ a cycle
@@ -87,7 +88,9 @@ it. A part not built yet is named as such, and stands in the pending list of the
      - blocks a row
      - Only the slot counter is clocked every cycle, three clock gates serve
        the rest.
-     - power bench with the sequencer on kit standard cells, typical
+     - power bench with the sequencer on kit standard cells, typical; it
+       does not complete yet, and the row is pending with an estimate of
+       1.9 uW
    * - R10
      - A settling figure on the bus voltage measured photodiode leakage and
        hold droop, not settling.

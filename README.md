@@ -44,7 +44,35 @@ on the way has a note in doc/notes/.
 
 ## Results
 
-RESULTS_TABLE
+All figures come from one `signoff run signoff/buslinesink.toml` in a clean
+clone, on the schematic netlists with estimated wire loads (no layout exists
+yet). Worst is over the corners that each row names, and over the eight
+fixed-seed mismatch samples where the row has them.
+
+| row | limit | worst | where |
+|---|---|---|---|
+| column current error after the first round (function_typical, function) | at most 5% | 1.37% typical, 1.88% all corners | slow |
+| corrected column sigma, all eight buses (sigma_corrected) | at most 1.5% | 0.70% | fast, sample 8 |
+| uncorrected over corrected sigma (sigma_ratio) | at least 5 | 5.84 | typical, sample 5 |
+| drift over a 100 us hold at 70 C (hold_drift) | at most 1% | 0.17% | slow, bus 0.3 V |
+| current change, bus 0.3 to 0.8 V (bus_range) | at most 2% | 0.90% | slow |
+| sink current settling in 10 us (settling) | at most 0.5% | 0.017% | typical |
+| test pad against normal mode (test_pad) | at most 1% | 0.091% | slow |
+| start-up time (startup) | at most 50 us | 47.5 us | slow |
+| total supply power (power) | at most 2.5 uW | not measured, estimate 1.9 uW | typical |
+| corrected sigma, stretch | at most 0.7% | 0.70%, missed | fast, sample 8 |
+| bus voltage settling in 10 us (own row) | at most 0.5% | 0.0032% | typical |
+| operating point from the zero-current state (own row) | at most 1% | 0.0001% | fast |
+| served-column kick after a slot boundary (own row) | at most 0.1% | 3.4%, missed | slow |
+
+The power bench does not complete: ngspice stops it at a clock edge of the
+standard-cell sequencer. The estimate adds the analog supply power of the array
+bench (1.42 uW) and a transistor-level run of the sequencer cells alone
+(0.49 uW). The served-column kick is open: every served column moves by the same amount
+for a few microseconds after SMP closes, which leaves the spread alone but not
+the level. The model, the sequencer's own bench and flow, the drawn sink array
+and the planted faults are not built yet. Everything unmet or unbuilt stands in
+signoff/pending with its reason.
 
 ## Bench run times
 
@@ -60,7 +88,7 @@ measured by `signoff sim signoff/buslinesink.toml BENCH --corner typical
 | busrange | 1 | 7 s |
 | settle | 1 | 9 s |
 | testpad | 1 (two transients inside) | 43 s |
-| power | 1 | POWER_TIME |
+| power | 1 | stops at 68 us after about 20 min |
 
 The mismatch rows add eight array runs at each corner, so a whole `signoff run`
 makes 27 array runs.
