@@ -6,7 +6,7 @@ buslinesink supply power, whole circuit with the sequencer on kit standard cells
 
 vdd vddi 0 {vdd}
 
-* a femtofarad on every node keeps the standard-cell edges from stalling the time step
+* a femtofarad on every node, against time-step stalls at the cell edges (runs still stop)
 .option cshunt=1e-15
 iref vddi iref 100n
 
