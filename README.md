@@ -44,7 +44,7 @@ on the way has a note in doc/notes/.
 
 ## Results
 
-All figures come from one `signoff run signoff/buslinesink.toml` in a clean
+The figures in the table come from one `signoff run signoff/buslinesink.toml` in a clean
 clone, on the schematic netlists with estimated wire loads (no layout exists
 yet). Worst is over the corners that each row names, and over the eight
 fixed-seed mismatch samples where the row has them.
@@ -66,11 +66,13 @@ fixed-seed mismatch samples where the row has them.
 | served-column kick after a slot boundary (own row) | at most 0.1% | 3.4%, missed | slow |
 
 The power bench does not complete: ngspice stops it at a clock edge of the
-standard-cell sequencer. The estimate adds the analog supply power of the array
-bench (1.42 uW) and a transistor-level run of the sequencer cells alone
-(0.49 uW). The served-column kick is open: every served column moves by the same amount
-for a few microseconds after SMP closes, which leaves the spread alone but not
-the level. The model, the sequencer's own bench and flow, the drawn sink array
+standard-cell sequencer. The power estimate is not from that run. It adds the
+analog supply power that the array bench prints at typical (analog_uw, 1.42 uW,
+schematic, with the sequencer in d_cosim) and the supply power of a separate
+transistor-level run of the kit's cell netlists of the sequencer alone over its
+first refresh round (0.49 uW, typical). The served-column kick is open: every
+served column moves by the same amount for a few microseconds after SMP closes,
+which leaves the spread alone but not the level. The model, the sequencer's own bench and flow, the drawn sink array
 and the planted faults are not built yet. Everything unmet or unbuilt stands in
 signoff/pending with its reason.
 
