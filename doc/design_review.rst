@@ -77,7 +77,7 @@ it. A part not built yet is named as such, and stands in the pending list of the
        slowed calibration settling.
      - degrades margin
      - ICAL parked on a replica diode, VB decoupled by 3 pF. The array bench
-       still shows a common kick of the served columns when SMP closes, 1.2%
+       (signoff run, schematic) still shows a common kick of the served columns when SMP closes, 1.2%
        at typical, 1.8% at fast and 3.4% at slow, against a 0.1% budget: the
        charge that OUT_k brings from its bus lands on G_k and couples to VB
        through Cc.
