@@ -3,9 +3,12 @@ Design review
 
 The plan was reviewed before design work by reviewers who had only the
 requirements and the plan. A second review of the plan and the specification
-added three cases (S1 to S3). Each row gives the failing case found, its
-severity, the fix taken or the reason for none, and the test or run that covers
-it. A part not built yet is named as such, and stands in the pending list of the sign-off.
+added three cases (S1 to S3). A review of the first circuit added R14 to R22.
+Of those, R17 and R21 on the power bench are closed and listed below. The
+others come with the spare column, the unit-device mirrors, the start-up margin
+and the refresh-kick repair, which stand in the pending list. Each row gives
+the failing case found, its severity, the fix taken or the reason for none,
+and the test or run that covers it. A part not built yet is named as such, and stands in the pending list of the sign-off.
 
 .. list-table::
    :header-rows: 1
@@ -88,9 +91,8 @@ it. A part not built yet is named as such, and stands in the pending list of the
      - blocks a row
      - Only the slot counter is clocked every cycle, three clock gates serve
        the rest.
-     - power bench with the sequencer on kit standard cells, typical; it
-       does not complete yet, and the row is pending with an estimate of
-       1.9 uW
+     - power bench at typical: analog blocks on transistors, sequencer from
+       the kit's Liberty with the activity of its gate-level netlist (R17)
    * - R10
      - A settling figure on the bus voltage measured photodiode leakage and
        hold droop, not settling.
@@ -120,6 +122,26 @@ it. A part not built yet is named as such, and stands in the pending list of the
      - Sigma is taken across columns at common instants, one in the middle
        of each slot of the second round, worst printed.
      - pytest case with a linear droop by age giving 0.22%
+   * - R17
+     - The whole circuit with the sequencer on kit cells stopped with
+       "Timestep too small" at a clock edge (68 us, about 20 CPU-minutes), so
+       the power row had no figure.
+     - blocks a row
+     - The power bench is a command over the second refresh round: analog
+       blocks on transistors with the sequencer in d_cosim, plus the
+       sequencer's power from OpenSTA on the kit's typical Liberty with the
+       VCD of its gate-level netlist in Icarus over the same window. The
+       Liberty share was compared once with a transistor run of the cells
+       (0.83 uW against 0.49 uW over the first round, pessimistic because
+       report_power counts the flip-flops' clock energy about twice).
+     - power bench at typical, row power
+   * - R21
+     - Even where the cells converge, they cost 13 to 34 CPU-seconds per
+       simulated microsecond, so the judged round alone would take 30 to 50
+       CPU-minutes of CI.
+     - blocks a row
+     - As R17. The power bench takes about the CPU time of one array run.
+     - power bench run time in the README
    * - S1
      - Sigma over the serving columns leaves out the bus held by the keeper,
        which has only mirror accuracy. One bus 4.5% off among eight gives a

@@ -1,70 +1,0 @@
-buslinesink supply power, whole circuit with the sequencer on kit standard cells
-.include $ROOT/spice/bls_sinkarray.spice
-.include $ROOT/spice/buslinesink.spice
-.include $PDK_ROOT/ihp-sg13g2/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice
-.include $ROOT/build/syn/bls_sequencer.spice
-
-vdd vddi 0 {vdd}
-
-* a femtofarad on every node, against time-step stalls at the cell edges (runs still stop)
-.option cshunt=1e-15
-iref vddi iref 100n
-
-xdut iref pad dut0 dut1 dut2 dut3 dut4 dut5 dut6 dut7
-+ smp0 smp1 smp2 smp3 smp4 smp5 smp6 smp7 bypc0 bypc1 bypc2 bypc3 bypc4 bypc5 bypc6 bypc7
-+ lsel0 lsel1 lsel2 lsel3 lsel4 lsel5 lsel6 lsel7 calen paden vddi 0 buslinesink
-
-* pad idle, tied to the tester at 0.6 V through 1 kOhm
-vpadsrc padsrc 0 0.6
-rpad padsrc pad 1k
-
-* each bus: one pixel held in reset, 1 pF, an ammeter into the pin
-.subckt column_bus bus vdd
-xpix pd 0 vdd bus vdd 0 bls_pixel
-cpd pd 0 10f
-cbus bus 0 1p
-.ends
-xbus0 bus0 vddi column_bus
-vbus0 bus0 dut0 0
-xbus1 bus1 vddi column_bus
-vbus1 bus1 dut1 0
-xbus2 bus2 vddi column_bus
-vbus2 bus2 dut2 0
-xbus3 bus3 vddi column_bus
-vbus3 bus3 dut3 0
-xbus4 bus4 vddi column_bus
-vbus4 bus4 dut4 0
-xbus5 bus5 vddi column_bus
-vbus5 bus5 dut5 0
-xbus6 bus6 vddi column_bus
-vbus6 bus6 dut6 0
-xbus7 bus7 vddi column_bus
-vbus7 bus7 dut7 0
-
-* sequencer inputs through 1 kOhm: 1 MHz clock, reset for the first 2.2 us
-* a repeated PWL keeps every clock corner a breakpoint, which a long PULSE can lose
-vclk clksrc 0 pwl(0 0 0.498u 0 0.5u {vdd} 0.998u {vdd} 1u 0) r=0
-rclk clksrc clk 1k
-vrst rstsrc 0 pwl(0 0 2.2u 0 2.202u {vdd})
-rrst rstsrc rst_n 1k
-rtest test 0 1k
-rbyp byp 0 1k
-rcsel0 csel0 0 1k
-rcsel1 csel1 0 1k
-rcsel2 csel2 0 1k
-
-xseq clk rst_n test byp csel0 csel1 csel2 smp0 smp1 smp2 smp3 smp4 smp5 smp6 smp7
-+ bypc0 bypc1 bypc2 bypc3 bypc4 bypc5 bypc6 bypc7 lsel0 lsel1 lsel2 lsel3 lsel4 lsel5 lsel6 lsel7
-+ calen paden ready vddi 0 bls_sequencer_cells
-
-.control
-save i(vdd) v(lsel0) v(vddi)
-tran 20n 150u
-let half = 0.5 * vecmax(v(lsel0))
-meas tran round_start when v(lsel0)=$&half rise=1
-meas tran round_end when v(lsel0)=$&half rise=2
-meas tran supply_avg avg i(vdd) from=round_start to=round_end
-let total_uw = -1e6 * v(vddi)[0] * supply_avg
-print total_uw
-.endc
-.end

@@ -1,0 +1,119 @@
+"""Tests of the figure readers of the power bench on logs written here."""
+
+import shutil
+import subprocess
+from pathlib import Path
+
+import pytest
+
+FIGURES = Path(__file__).resolve().parents[1] / "benches" / "power_figures.tcl"
+
+REPORT = """Annotated 816 pin activities.
+vcd           816
+unannotated   {unannotated}
+Group                  Internal  Switching    Leakage      Total
+                          Power      Power      Power      Power (Watts)
+----------------------------------------------------------------
+Sequential             4.42e-07   2.05e-08   2.44e-08   4.87e-07  62.3%
+Combinational          3.06e-08   3.06e-08   1.79e-08   7.91e-08  10.1%
+Clock                  1.87e-07   2.59e-08   3.04e-09   2.16e-07  27.6%
+Macro                  0.00e+00   0.00e+00   0.00e+00   0.00e+00   0.0%
+Pad                    0.00e+00   0.00e+00   0.00e+00   0.00e+00   0.0%
+----------------------------------------------------------------
+{total}
+                          84.5%       9.8%       5.7%
+"""
+
+TOTAL = "Total                  6.60e-07   7.65e-08   4.53e-08   7.82e-07 100.0%"
+
+ACTIVITY = """lsel0_rise_ns = 67500.000
+lsel0_rise_ns = 147500.000
+VCD info: dumpfile activity.vcd opened for output.
+lsel0_rise_ns = 227500.000
+"""
+
+
+@pytest.fixture(scope="module", autouse=True)
+def tclsh():
+    if shutil.which("tclsh") is None:
+        pytest.fail("tclsh is not installed")
+
+
+def call(folder, script):
+    path = folder / "call.tcl"
+    path.write_text(f"source {FIGURES}\n{script}\n")
+    return subprocess.run(["tclsh", str(path)], capture_output=True, text=True, timeout=60)
+
+
+def value(folder, script):
+    result = call(folder, f"puts [{script}]")
+    assert result.returncode == 0, result.stderr
+    return float(result.stdout)
+
+
+def failed(folder, script):
+    result = call(folder, script)
+    assert result.returncode != 0
+    assert result.stderr.startswith("power: ")
+    return result.stderr
+
+
+def write(path, text):
+    path.write_text(text)
+    return path
+
+
+def test_logic_total_in_microwatts(tmp_path):
+    log = write(tmp_path / "logic.log", REPORT.format(unannotated=0, total=TOTAL))
+    assert value(tmp_path, f"logic_uw {log}") == pytest.approx(0.782, abs=1e-9)
+
+
+def test_logic_needs_every_pin_annotated(tmp_path):
+    log = write(tmp_path / "logic.log", REPORT.format(unannotated=3, total=TOTAL))
+    assert "without activity" in failed(tmp_path, f"logic_uw {log}")
+
+
+def test_logic_needs_annotation_report(tmp_path):
+    text = REPORT.format(unannotated=0, total=TOTAL).replace("unannotated   0\n", "")
+    log = write(tmp_path / "logic.log", text)
+    assert "without activity" in failed(tmp_path, f"logic_uw {log}")
+
+
+@pytest.mark.parametrize("total", ["", "Total  6.60e-07  7.65e-08", TOTAL.replace("7.82e-07", "nan")])
+def test_logic_needs_total(tmp_path, total):
+    log = write(tmp_path / "logic.log", REPORT.format(unannotated=0, total=total))
+    assert "no total" in failed(tmp_path, f"logic_uw {log}")
+
+
+def test_missing_log(tmp_path):
+    assert "cannot read" in failed(tmp_path, f"logic_uw {tmp_path / 'absent.log'}")
+
+
+def test_figure_read(tmp_path):
+    log = write(tmp_path / "analog.log", "round_start = 1.475044e-04\nround_start_ns = 147504\nanalog_uw = 1.41883\n")
+    assert value(tmp_path, f"figure {log} analog_uw") == pytest.approx(1.41883, abs=1e-12)
+    assert value(tmp_path, f"figure {log} round_start_ns") == pytest.approx(147504, abs=1e-9)
+
+
+@pytest.mark.parametrize("line", ["", "analog_uw = nan", "analog_uw = inf", "analog_uw =", "analog_uw = 1.4 uW"])
+def test_figure_garbled(tmp_path, line):
+    log = write(tmp_path / "analog.log", f"round_start_ns = 147504\n{line}\n")
+    assert "no number for analog_uw" in failed(tmp_path, f"figure {log} analog_uw")
+
+
+def test_round_found(tmp_path):
+    log = write(tmp_path / "activity.log", ACTIVITY)
+    result = call(tmp_path, f"check_round {log} 147504.4 227504.4")
+    assert result.returncode == 0, result.stderr
+
+
+@pytest.mark.parametrize("window", ["67504.4 147504.4", "147504.4 227504.4"])
+def test_round_either_edge_missing(tmp_path, window):
+    text = ACTIVITY.replace("lsel0_rise_ns = 67500.000\n", "").replace("lsel0_rise_ns = 227500.000\n", "")
+    log = write(tmp_path / "activity.log", text)
+    assert "no lsel0 edge" in failed(tmp_path, f"check_round {log} {window}")
+
+
+def test_round_one_slot_off(tmp_path):
+    log = write(tmp_path / "activity.log", ACTIVITY)
+    assert "no lsel0 edge" in failed(tmp_path, f"check_round {log} 157504.4 237504.4")

@@ -59,38 +59,43 @@ fixed-seed mismatch samples where the row has them.
 | sink current settling in 10 us (settling) | at most 0.5% | 0.017% | typical |
 | test pad against normal mode (test_pad) | at most 1% | 0.091% | slow |
 | start-up time (startup) | at most 50 us | 47.5 us | slow |
-| total supply power (power) | at most 2.5 uW | not measured, estimate 1.9 uW | typical |
+| total supply power (power) | at most 2.5 uW | 2.20 uW (1.42 analog, 0.78 sequencer) | typical |
 | corrected sigma, stretch | at most 0.7% | 0.70%, missed | fast, sample 8 |
 | bus voltage settling in 10 us (own row) | at most 0.5% | 0.0032% | typical |
 | operating point from the zero-current state (own row) | at most 1% | 0.0001% | fast |
 | served-column kick after a slot boundary (own row) | at most 0.1% | 3.4%, missed | slow |
 
-The power bench does not complete: ngspice stops it at a clock edge of the
-standard-cell sequencer. The power estimate is not from that run. It adds the
-analog supply power that the array bench prints at typical (analog_uw, 1.42 uW,
-schematic, with the sequencer in d_cosim) and the supply power of a separate
-transistor-level run of the kit's cell netlists of the sequencer alone over its
-first refresh round (0.49 uW, typical). The served-column kick is open: every
+The power row adds two parts over the second refresh round. The analog blocks
+run on transistors with the sequencer in d_cosim (analog_uw, schematic). The
+sequencer's own power comes from the kit's typical Liberty in OpenSTA, with the
+switching activity of its gate-level netlist simulated in Icarus over the same
+window (logic_uw). That Liberty figure counts the clock energy of each
+flip-flop about twice and is pessimistic: over the first round it is 0.83 uW
+against 0.49 uW from a transistor-level run of the kit's cell netlists, which
+takes 30 to 50 CPU-minutes and is kept out of CI (see the design note "Power
+bench stopped on the standard-cell sequencer"). The served-column kick is open: every
 served column moves by the same amount for a few microseconds after SMP closes,
-which leaves the spread alone but not the level. The model, the sequencer's own bench and flow, the drawn sink array
-and the planted faults are not built yet. Everything unmet or unbuilt stands in
+which leaves the spread alone but not the level. The spare column, the
+unit-device mirrors and the start-up margin of the revised architecture, the
+model, the sequencer's own bench and flow, the drawn sink array and the planted
+faults are not built yet. Everything unmet or unbuilt stands in
 signoff/pending with its reason.
 
 ## Bench run times
 
-CPU time of one run of each bench at the typical corner, with no mismatch, as
-measured by `signoff sim signoff/buslinesink.toml BENCH --corner typical
---samples 0` on this project's 8-core machine. A run uses one thread.
+User CPU time of one `signoff sim signoff/buslinesink.toml BENCH --corner
+typical --samples 0` for each bench, the benches run one after another on this
+project's 8-core machine. A simulation uses one thread.
 
 | bench | runs | CPU time |
 |---|---|---|
-| array | 1 | 45 s |
-| startup | 1 | 12 s |
-| hold | 2 (bus at 0.3 and 0.8 V) | 19 s |
-| busrange | 1 | 7 s |
-| settle | 1 | 9 s |
-| testpad | 1 (two transients inside) | 43 s |
-| power | 1 | stops at 68 us after about 20 min |
+| array | 1 | 102 s |
+| startup | 1 | 34 s |
+| hold | 2 (bus at 0.3 and 0.8 V) | 41 s |
+| busrange | 1 | 13 s |
+| settle | 1 | 19 s |
+| testpad | 1 (two transients inside) | 98 s |
+| power | 1 analog transient, a gate-level Icarus run and OpenSTA | 94 s |
 
 The mismatch rows add eight array runs at each corner, so a whole `signoff run`
 makes 27 array runs.
@@ -117,6 +122,6 @@ signoff/pending, which lists every row not met and every part not built yet.
 
 ## Tools
 
-ngspice 45 (with d_cosim and Icarus), xschem, Icarus Verilog, Yosys, Tcl and
-Python 3 with numpy and pytest, on the IHP SG13G2 PDK under $PDK_ROOT. Every
+ngspice 45 (with d_cosim and Icarus), xschem, Icarus Verilog, Yosys, OpenSTA,
+Tcl and Python 3 with numpy and pytest, on the IHP SG13G2 PDK under $PDK_ROOT. Every
 package named in the specification was served.
