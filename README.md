@@ -98,7 +98,8 @@ project's 8-core machine. A simulation uses one thread.
 | power | 1 analog transient, a gate-level Icarus run and OpenSTA | 94 s |
 
 The mismatch rows add eight array runs at each corner, so a whole `signoff run`
-makes 27 array runs.
+makes 27 array runs, and the power bench one more analog run of the same
+length. A whole `.ci/run` in a clean clone took 9 min 47 s of wall time.
 
 ## Use
 
