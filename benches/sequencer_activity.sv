@@ -23,6 +23,7 @@ module sequencer_activity;
 
   initial #2200 reset_n = 1'b1;
 
+  // lsel0
   always @(posedge out[16])
     $display("lsel0_rise_ns = %.3f", $realtime);
 
