@@ -1,19 +1,21 @@
 * one column with the reference and the mux, refreshed at 10 us and 90 us
 * (its slot ends at 99 us); bus0 is left to the bench
+.include ../spice/bls_sinkarray.spice
 
 vdd vdd 0 {vdd}
 rsup vdd vddi 1
 iref vddi iref 100n
 
+* column 0 of the array; the other columns and the spare stay in bypass
 xref iref vb vcas ical calen vddi 0 bls_ref
-xcol out0 vb vcas smp0 byp0 vddi 0 bls_column
-xmux out0 outx outx outx outx outx outx outx bus0 busx busx busx busx busx busx busx
-+ vb vcas ical pad lsel0 0 0 0 0 0 0 0 calen 0 vddi 0 bls_tmux
+xarray out0 outx1 outx2 outx3 outx4 outx5 outx6 outx7 outs vb vcas
++ smp0 0 0 0 0 0 0 0 0 byp0 vddi vddi vddi vddi vddi vddi vddi vddi vddi 0 bls_sinkarray
+xmux out0 outx1 outx2 outx3 outx4 outx5 outx6 outx7 outs bus0 busx busx busx busx busx busx busx
++ vb vcas ical pad lsel0 0 0 0 0 0 0 0 0 calen 0 vddi 0 bls_tmux
 
 * idle mux inputs on a bench bus
 vother othersrc 0 {vother}
 rother othersrc busx 1k
-routx outx busx 1k
 rpad pad 0 1meg
 
 * controls through 1 kOhm, 2 ns edges

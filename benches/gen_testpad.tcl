@@ -1,7 +1,8 @@
 #!/usr/bin/env tclsh
-# writes benches/testpad.sp, whose stimulus is regular over the eight columns
+# writes benches/testpad.sp, whose stimulus is regular over the eight columns and the spare
 
 set columns 8
+set slots 9
 set edge 0.002
 set bypass_start 20
 set refresh_start 70
@@ -38,7 +39,7 @@ puts $out ""
 set ports "iref padi"
 for {set k 0} {$k < $columns} {incr k} { append ports " bus$k" }
 foreach group {smp byp lsel} {
-    for {set k 0} {$k < $columns} {incr k} { append ports " $group$k" }
+    for {set k 0} {$k < $slots} {incr k} { append ports " $group$k" }
 }
 puts $out "xdut $ports calen paden vddi 0 buslinesink"
 puts $out ""
@@ -66,12 +67,16 @@ puts $out ""
 puts $out "* controls through 1 kOhm, 2 ns edges"
 set calen {}
 set paden {}
-for {set k 0} {$k < $columns} {incr k} {
+for {set k 0} {$k < $slots} {incr k} {
     set slot [expr {$refresh_start + 10 * $k}]
-    set read1 [expr {$bypass_start + $window * $k + 3}]
-    set read2 [expr {$corrected_start + $window * $k + 3}]
-    set lsel [concat [pulse $read1 [expr {$read1 + 3}]] [lrange [pulse $slot [expr {$slot + 9}]] 2 end] \
-        [lrange [pulse $read2 [expr {$read2 + 3}]] 2 end]]
+    set lsel [pulse $slot [expr {$slot + 9}]]
+    if {$k < $columns} {
+        set read1 [expr {$bypass_start + $window * $k + 3}]
+        set read2 [expr {$corrected_start + $window * $k + 3}]
+        set lsel [concat [pulse $read1 [expr {$read1 + 3}]] [lrange $lsel 2 end] \
+            [lrange [pulse $read2 [expr {$read2 + 3}]] 2 end]]
+        lappend paden $read1 $read2
+    }
     puts $out "vl${k}src lsrc$k 0 [pwl $lsel]"
     puts $out "rl$k lsrc$k lsel$k 1k"
     puts $out "vs${k}src ssrc$k 0 [pwl [pulse [expr {$slot + 1}] [expr {$slot + 8}]]]"
@@ -79,7 +84,6 @@ for {set k 0} {$k < $columns} {incr k} {
     puts $out "vy${k}src ysrc$k 0 pwl(0 {vdd} ${slot}u {vdd} [expr {$slot + $edge}]u 0)"
     puts $out "ry$k ysrc$k byp$k 1k"
     lappend calen $slot [expr {$slot + 9}]
-    lappend paden $read1 $read2
 }
 set points {0 0}
 foreach {t1 t2} $calen { lappend points ${t1}u 0 [expr {$t1 + $edge}]u {{vdd}} ${t2}u {{vdd}} [expr {$t2 + $edge}]u 0 }

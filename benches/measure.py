@@ -6,11 +6,14 @@ import sys
 
 import numpy as np
 
-COLUMNS = 8
+BUSES = 8
+SLOTS = 9
 SLOT = 10e-6
 SLOT_TOLERANCE = 0.05
 SETTLE_WINDOW = 2e-6
 READOUT_AVERAGE = 100e-9
+HANDOVER_SETTLE = 200e-9
+STEP_BEFORE = 20e-9
 EDGE_SLACK = 1e-9
 
 
@@ -184,8 +187,8 @@ def window(time, start, stop):
     return np.concatenate(([start], middle, [stop]))
 
 
-def column_vectors(plot, pattern, what):
-    names = [pattern.format(column) for column in range(COLUMNS)]
+def column_vectors(plot, pattern, what, count):
+    names = [pattern.format(column) for column in range(count)]
     indices = [plot.index(name) for name in names]
     if indices != sorted(indices):
         found = ", ".join(name for _, name in sorted(zip(indices, names)))
@@ -194,20 +197,31 @@ def column_vectors(plot, pattern, what):
     return np.array([plot.data[:, index] for index in indices])
 
 
-def rising_edges(time, signal):
+def crossings(time, signal, rising):
     high = signal.max()
     if high <= 0:
         return np.array([])
     threshold = 0.5 * high
     above = signal >= threshold
-    starts = np.flatnonzero(~above[:-1] & above[1:])
+    if rising:
+        starts = np.flatnonzero(~above[:-1] & above[1:])
+    else:
+        starts = np.flatnonzero(above[:-1] & ~above[1:])
     before, after = signal[starts], signal[starts + 1]
     edges = time[starts] + (threshold - before) * (time[starts + 1] - time[starts]) / (after - before)
 
     # a select already high at the first point counts as a pulse rising there
-    if above[0]:
+    if rising and above[0]:
         edges = np.concatenate(([time[0]], edges))
     return edges
+
+
+def rising_edges(time, signal):
+    return crossings(time, signal, True)
+
+
+def falling_edges(time, signal):
+    return crossings(time, signal, False)
 
 
 def spaced(numbers):
@@ -216,32 +230,42 @@ def spaced(numbers):
 
 def find_slots(time, lsel, judged):
     events = sorted(
-        (edge, column) for column in range(COLUMNS) for edge in rising_edges(time, lsel[column]))
-    rounds = [events[first:first + COLUMNS] for first in range(0, len(events), COLUMNS)]
+        (edge, slot) for slot in range(SLOTS) for edge in rising_edges(time, lsel[slot]))
+    rounds = [events[first:first + SLOTS] for first in range(0, len(events), SLOTS)]
 
-    # column order and spacing
+    # slot order and spacing
     for number, chunk in enumerate(rounds, start=1):
-        columns = [column for _, column in chunk]
-        if columns != list(range(len(chunk))):
+        slots = [slot for _, slot in chunk]
+        if slots != list(range(len(chunk))):
             raise MeasureError(
-                f"LSEL pulses out of column order in round {number}: found {spaced(columns)}, "
-                f"expected {spaced(range(COLUMNS))}")
-        for (earlier, _), (later, column) in zip(chunk, chunk[1:]):
+                f"LSEL pulses out of slot order in round {number}: found {spaced(slots)}, "
+                f"expected {spaced(range(SLOTS))}")
+        for (earlier, _), (later, slot) in zip(chunk, chunk[1:]):
             if abs(later - earlier - SLOT) > SLOT_TOLERANCE * SLOT:
                 raise MeasureError(
-                    f"slot {column} of round {number} starts {(later - earlier) * 1e6:.4g} us "
-                    f"after slot {column - 1}, expected {SLOT * 1e6:.4g} us within "
+                    f"slot {slot} of round {number} starts {(later - earlier) * 1e6:.4g} us "
+                    f"after slot {slot - 1}, expected {SLOT * 1e6:.4g} us within "
                     f"{SLOT_TOLERANCE:.0%}")
 
     # judged round
-    if len(rounds) < judged or len(rounds[judged - 1]) < COLUMNS:
-        found = [column for _, column in rounds[judged - 1]] if len(rounds) >= judged else []
+    if len(rounds) < judged or len(rounds[judged - 1]) < SLOTS:
+        found = [slot for _, slot in rounds[judged - 1]] if len(rounds) >= judged else []
         raise MeasureError(
-            f"round {judged} is incomplete: LSEL pulses found for columns "
-            f"{spaced(found) or 'none'}, expected {spaced(range(COLUMNS))}")
+            f"round {judged} is incomplete: LSEL pulses found for slots "
+            f"{spaced(found) or 'none'}, expected {spaced(range(SLOTS))}")
     rises = np.array([edge for edge, _ in rounds[judged - 1]])
     following = rounds[judged][0][0] if len(rounds) > judged else rises[-1] + SLOT
     return rises, following
+
+
+def judged_instants(instants, handovers):
+    # a reading counts once its average starts 200 ns after the last handover on its bus
+    keep = np.ones(len(instants), dtype=bool)
+    for edge in handovers:
+        blind = (instants + READOUT_AVERAGE / 2 > edge) & \
+            (instants - READOUT_AVERAGE / 2 < edge + HANDOVER_SETTLE)
+        keep &= ~blind
+    return instants[keep]
 
 
 def sample_std_pct(values, reference):
@@ -263,10 +287,10 @@ def running_average(time, signal, instants):
 def measure_array(args):
     plot = read_raw(args.raw)
     time = time_base(plot)
-    currents = column_vectors(plot, "i(vbus{})", "bus currents")
-    lsel = column_vectors(plot, "v(lsel{})", "LSEL vectors")
-    has_bus = any(plot.find(f"v(bus{column})") is not None for column in range(COLUMNS))
-    buses = column_vectors(plot, "v(bus{})", "bus voltages") if has_bus or args.bus else None
+    currents = column_vectors(plot, "i(vbus{})", "bus currents", BUSES)
+    lsel = column_vectors(plot, "v(lsel{})", "LSEL vectors", SLOTS)
+    has_bus = any(plot.find(f"v(bus{bus})") is not None for bus in range(BUSES))
+    buses = column_vectors(plot, "v(bus{})", "bus voltages", BUSES) if has_bus or args.bus else None
     reference = args.ref
     figures = {}
 
@@ -276,40 +300,55 @@ def measure_array(args):
     mids = np.array([inside(time, mid, f"middle of slot {k}") for k, mid in enumerate(mids)])
     at_mids = np.array([np.interp(mids, time, current) for current in currents])
 
-    # bypass spread
+    # bypass level and spread
     if args.bypass_at is not None:
         instant = inside(time, args.bypass_at, "--bypass-at")
-        bypass = [np.interp(instant, time, current) for current in currents]
+        bypass = np.array([np.interp(instant, time, current) for current in currents])
         figures["sigma_byp_pct"] = sample_std_pct(bypass, reference)
+        figures["byp_mean_err_pct"] = float(abs(bypass.mean() - reference) / reference * 100)
 
-    # corrected spread
-    corrected = [sample_std_pct(at_mids[:, k], reference) for k in range(COLUMNS)]
-    serving = [sample_std_pct(np.delete(at_mids[:, k], k), reference) for k in range(COLUMNS)]
+    # corrected spread over the buses, whichever column serves each
+    corrected = [sample_std_pct(at_mids[:, k], reference) for k in range(SLOTS)]
     figures["sigma_corr_pct"] = max(corrected)
-    figures["sigma_serving_pct"] = max(serving)
     if args.bypass_at is not None:
         sigma_corr = figures["sigma_corr_pct"]
         figures["sigma_ratio"] = figures["sigma_byp_pct"] / sigma_corr if sigma_corr else float("inf")
     figures["worst_err_pct"] = float(np.max(np.abs(at_mids - reference)) / reference * 100)
+
+    # handovers: the spare takes bus k as lsel k rises and gives it back as it falls
+    handovers = [np.concatenate((rising_edges(time, lsel[bus]), falling_edges(time, lsel[bus])))
+                 for bus in range(BUSES)]
 
     # settling after each boundary
     excursion = 0.0
     for k, rise in enumerate(rises):
         stop = inside(time, rise + SETTLE_WINDOW, f"settling window of slot {k}")
         instants = window(time, rise, stop)
-        for column in range(COLUMNS):
-            if column in (k, (k - 1) % COLUMNS):
+        for bus in range(BUSES):
+            judged = judged_instants(instants, handovers[bus])
+            if len(judged) == 0:
                 continue
-            trace = running_average(time, currents[column], instants)
-            excursion = max(excursion, float(np.max(np.abs(trace - at_mids[column, k]))))
+            trace = running_average(time, currents[bus], judged)
+            excursion = max(excursion, float(np.max(np.abs(trace - at_mids[bus, k]))))
     figures["settle_excursion_pct"] = excursion / reference * 100
 
-    # bus voltage excursion
+    # bus voltage
     if buses is not None:
         stop = inside(time, round_end, f"end of round {args.round}")
         instants = window(time, rises[0], stop)
         swings = [np.ptp(np.interp(instants, time, bus)) for bus in buses]
         figures["bus_excursion_mv"] = float(max(swings)) * 1e3
+
+        step = 0.0
+        for bus in range(BUSES):
+            for edge in handovers[bus]:
+                if edge < rises[0] or edge > stop:
+                    continue
+                before = np.interp(inside(time, edge - STEP_BEFORE, "bus level before a handover"),
+                                   time, buses[bus])
+                after = window(time, edge, inside(time, edge + HANDOVER_SETTLE, "handover window"))
+                step = max(step, float(np.max(np.abs(np.interp(after, time, buses[bus]) - before))))
+        figures["handover_step_mv"] = step * 1e3
 
     return figures
 

@@ -32,14 +32,14 @@ foreach model {psp103 psp103_nqs r3_cmc mosvar} {
 }
 write_text $dir/.spiceinit $init
 
-write_text $dir/analog.sp [string map [list HEADER $header NETLIST $netlist ROOT $root] {buslinesink analog supply power over the second refresh round
+set fixture [local_cosim [inline $root/benches/array_fixture.inc] $dir]
+write_text $dir/analog.sp [string map [list HEADER $header NETLIST $netlist FIXTURE $fixture] {buslinesink analog supply power over the second refresh round
 .include HEADER
 .include NETLIST
-.include ROOT/benches/array_fixture.inc
-
+FIXTURE
 .control
 save i(vdd) v(vdd) v(lsel0)
-tran 20n 229u uic
+tran 20n 250u uic
 let half = 0.5 * v(vdd)[0]
 meas tran round_start when v(lsel0)=$&half rise=2
 meas tran round_end when v(lsel0)=$&half rise=3
@@ -56,6 +56,7 @@ echo "analog_uw = $&analog_uw"
 
 cd $dir
 run $dir/analog.log ngspice -b $dir/analog.sp
+check_cosim $dir/analog.log
 set from_ns [figure $dir/analog.log round_start_ns]
 set to_ns [figure $dir/analog.log round_end_ns]
 set analog_uw [figure $dir/analog.log analog_uw]

@@ -31,6 +31,48 @@ proc write_text {path text} {
     close $channel
 }
 
+# a deck with its includes written out, so that paths in it can be changed
+proc inline {path} {
+    set text ""
+    foreach line [split [string trimright [read_text $path] \n] \n] {
+        if {[regexp -nocase {^\.include\s+(\S+)} $line -> name]} {
+            set name [string trim $name {"'}]
+            if {[file pathtype $name] ne "absolute"} {
+                set name [file join [file dirname $path] $name]
+            }
+            append text [inline [file normalize $name]]
+        } else {
+            append text $line \n
+        }
+    }
+    return $text
+}
+
+# ngspice lowers the case of the path on a d_cosim line, so it gets a link of its own
+proc local_cosim {text dir} {
+    set pattern {sim_args=\["([^"]+)"\]}
+    if {![regexp $pattern $text -> vvp]} {
+        fail "no d_cosim model with a path in the deck"
+    }
+    if {![file readable $vvp]} {
+        fail "$vvp does not open"
+    }
+    file delete $dir/sequencer.vvp
+    file link -symbolic $dir/sequencer.vvp $vvp
+    regsub -all $pattern $text {sim_args=["./sequencer.vvp"]} text
+    return $text
+}
+
+# icarus reports a file it cannot open and ngspice goes on without it
+proc check_cosim {log} {
+    set text [read_text $log]
+    foreach sign {{Unable to open input file} {mismatched XSPICE/co-simulator}} {
+        if {[string first $sign $text] >= 0} {
+            fail "the sequencer did not load in the co-simulation, see $log"
+        }
+    }
+}
+
 proc finite {value} {
     expr {[string is double -strict $value] && ![catch {expr {abs($value) < 1e300}} small] && $small}
 }

@@ -4,7 +4,7 @@ module sequencer_activity;
 
   logic clock = 1'b0;
   logic reset_n = 1'b0;
-  wire [26:0] out;
+  wire [29:0] out;
   real from_ns;
   real to_ns;
   string vcd;
@@ -24,7 +24,7 @@ module sequencer_activity;
   initial #2200 reset_n = 1'b1;
 
   // lsel0
-  always @(posedge out[16])
+  always @(posedge out[18])
     $display("lsel0_rise_ns = %.3f", $realtime);
 
   // activity over the judged round only

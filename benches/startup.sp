@@ -8,8 +8,8 @@ iref vddi iref dc 100n pwl(0 0 10u 100n)
 
 * reset state: every gate on VB, no slot, no pad
 xdut iref pad bus0 bus1 bus2 bus3 bus4 bus5 bus6 bus7
-+ 0 0 0 0 0 0 0 0 byp byp byp byp byp byp byp byp
-+ 0 0 0 0 0 0 0 0 0 0 vddi 0 buslinesink
++ 0 0 0 0 0 0 0 0 0 byp byp byp byp byp byp byp byp byp
++ 0 0 0 0 0 0 0 0 0 0 0 vddi 0 buslinesink
 rbyp vddi byp 1k
 rpad pad 0 1meg
 

@@ -18,7 +18,11 @@ module bls_clock_gate (
 endmodule
 
 
-module bls_sequencer (input wire [6:0] in, output wire [26:0] out);
+module bls_sequencer (input wire [6:0] in, output wire [29:0] out);
+
+  localparam int COLUMNS = 9;
+  localparam int SPARE   = COLUMNS - 1;
+  localparam int GROUP   = 3;
 
   typedef enum logic [1:0] {
     SETTLE  = 2'd0,
@@ -50,8 +54,8 @@ module bls_sequencer (input wire [6:0] in, output wire [26:0] out);
         step_after = step(index + 1);
   endfunction
 
-  function automatic logic [7:0] onehot(input logic [2:0] index);
-    return 8'b1 << index;
+  function automatic logic [COLUMNS-1:0] onehot(input logic [3:0] index);
+    return COLUMNS'(1) << index;
   endfunction
 
   // port map
@@ -67,13 +71,13 @@ module bls_sequencer (input wire [6:0] in, output wire [26:0] out);
 
   logic [1:0] release_sync;
   logic [3:0] cycle;
-  logic [2:0] column;
+  logic [3:0] column;
   state_t     state;
   logic [4:0] request_meta;
   logic [4:0] request;
-  wire  [7:0] smp;
-  logic [7:0] bypc;
-  wire  [7:0] lsel;
+  wire  [COLUMNS-1:0] smp;
+  logic [COLUMNS-1:0] bypc;
+  wire  [COLUMNS-1:0] lsel;
   logic       calen;
   logic       paden;
   logic       ready;
@@ -116,10 +120,10 @@ module bls_sequencer (input wire [6:0] in, output wire [26:0] out);
 
   // next slot
   state_t     state_next;
-  logic [2:0] column_next;
+  logic [3:0] column_next;
 
   always_comb begin
-    if (state == SETTLE && column != 3'd6)
+    if (state == SETTLE && column != 4'd6)
       state_next = SETTLE;
     else if (test_request)
       state_next = TEST;
@@ -128,8 +132,8 @@ module bls_sequencer (input wire [6:0] in, output wire [26:0] out);
     else
       state_next = REFRESH;
 
-    if (state_next == state && (state == SETTLE || state == REFRESH))
-      column_next = column + 3'd1;
+    if (state_next == state && (state == SETTLE || state == REFRESH) && column != SPARE)
+      column_next = column + 4'd1;
     else
       column_next = '0;
   end
@@ -145,7 +149,7 @@ module bls_sequencer (input wire [6:0] in, output wire [26:0] out);
       state   <= state_next;
       column  <= column_next;
       request <= request_meta;
-      ready   <= state_next == REFRESH && (ready || (state == REFRESH && column == 3'd7));
+      ready   <= state_next == REFRESH && (ready || (state == REFRESH && column == SPARE));
     end
 
   // bypass switches
@@ -170,19 +174,19 @@ module bls_sequencer (input wire [6:0] in, output wire [26:0] out);
   // so the opening at cycle 9 and the boundary decision see the same request.
   // A new test column therefore opens the old one at cycle 9 and closes at the
   // boundary, as a slot change does.
-  logic [7:0] lsel_target;
-  logic [7:0] lsel_next;
+  logic [COLUMNS-1:0] lsel_target;
+  logic [COLUMNS-1:0] lsel_next;
 
   always_comb begin
     case (state_next)
       REFRESH: lsel_target = onehot(column_next);
-      TEST:    lsel_target = onehot(test_column);
+      TEST:    lsel_target = onehot({1'b0, test_column});
       default: lsel_target = '0;
     endcase
 
     if (slot_end)
       lsel_next = lsel_target;
-    else if (state == TEST && test_request && lsel == onehot(test_column))
+    else if (state == TEST && test_request && lsel == onehot({1'b0, test_column}))
       lsel_next = lsel;
     else
       lsel_next = '0;
@@ -199,42 +203,42 @@ module bls_sequencer (input wire [6:0] in, output wire [26:0] out);
       paden        <= slot_end ? state_next == TEST : state == TEST && test_request;
     end
 
-  // column halves
-  // each half of lsel and smp has a gate off the select or sample clock that
-  // opens only around its own four slots
-  wire [7:0] smp_next = cycle == step(0) ? onehot(column) : '0;
+  // column groups
+  // each group of three columns has its own gates off the select and sample
+  // clocks, open only around its own slots
+  wire [COLUMNS-1:0] smp_next = cycle == step(0) ? onehot(column) : '0;
 
-  for (genvar half = 0; half < 2; half++) begin : column_half
-    wire select_half_clock;
-    wire sample_half_clock;
-    wire select_half_gate = lsel[half*4 +: 4] != '0 || lsel_target[half*4 +: 4] != '0;
-    wire sample_half_gate = column[2] == half;
+  for (genvar group = 0; group < COLUMNS / GROUP; group++) begin : column_group
+    wire select_group_clock;
+    wire sample_group_clock;
+    wire select_group_gate = lsel[group*GROUP +: GROUP] != '0 || lsel_target[group*GROUP +: GROUP] != '0;
+    wire sample_group_gate = column >= group * GROUP && column < (group + 1) * GROUP;
 
-    logic [3:0] lsel_half;
-    logic [3:0] smp_half;
+    logic [GROUP-1:0] lsel_group;
+    logic [GROUP-1:0] smp_group;
 
-    bls_clock_gate select_half_gate_cell (
-      .CLK(select_clock), .GATE(select_half_gate), .GCLK(select_half_clock)
+    bls_clock_gate select_group_gate_cell (
+      .CLK(select_clock), .GATE(select_group_gate), .GCLK(select_group_clock)
     );
-    bls_clock_gate sample_half_gate_cell (
-      .CLK(sample_clock), .GATE(sample_half_gate), .GCLK(sample_half_clock)
+    bls_clock_gate sample_group_gate_cell (
+      .CLK(sample_clock), .GATE(sample_group_gate), .GCLK(sample_group_clock)
     );
 
-    always_ff @(posedge select_half_clock or negedge core_reset_n)
+    always_ff @(posedge select_group_clock or negedge core_reset_n)
       if (!core_reset_n)
-        lsel_half <= '0;
+        lsel_group <= '0;
       else
-        lsel_half <= lsel_next[half*4 +: 4];
+        lsel_group <= lsel_next[group*GROUP +: GROUP];
 
     // sample, cycles 1 and 8
-    always_ff @(posedge sample_half_clock or negedge core_reset_n)
+    always_ff @(posedge sample_group_clock or negedge core_reset_n)
       if (!core_reset_n)
-        smp_half <= '0;
+        smp_group <= '0;
       else
-        smp_half <= smp_next[half*4 +: 4];
+        smp_group <= smp_next[group*GROUP +: GROUP];
 
-    assign lsel[half*4 +: 4] = lsel_half;
-    assign smp[half*4 +: 4]  = smp_half;
+    assign lsel[group*GROUP +: GROUP] = lsel_group;
+    assign smp[group*GROUP +: GROUP]  = smp_group;
   end
 
   assign out = {ready, paden, calen, lsel, bypc, smp};

@@ -1,18 +1,18 @@
 .subckt buslinesink IREF PAD BUS0 BUS1 BUS2 BUS3 BUS4 BUS5 BUS6 BUS7
-+ SMP0 SMP1 SMP2 SMP3 SMP4 SMP5 SMP6 SMP7 BYP0 BYP1 BYP2 BYP3 BYP4 BYP5 BYP6 BYP7
-+ LSEL0 LSEL1 LSEL2 LSEL3 LSEL4 LSEL5 LSEL6 LSEL7 CALEN PADEN VDD VSS
++ SMP0 SMP1 SMP2 SMP3 SMP4 SMP5 SMP6 SMP7 SMP8 BYP0 BYP1 BYP2 BYP3 BYP4 BYP5 BYP6 BYP7 BYP8
++ LSEL0 LSEL1 LSEL2 LSEL3 LSEL4 LSEL5 LSEL6 LSEL7 LSEL8 CALEN PADEN VDD VSS
 
 xref IREF VB VCAS ICAL CALEN VDD VSS bls_ref
 
-xarray OUT0 OUT1 OUT2 OUT3 OUT4 OUT5 OUT6 OUT7 VB VCAS
-+ SMP0 SMP1 SMP2 SMP3 SMP4 SMP5 SMP6 SMP7 BYP0 BYP1 BYP2 BYP3 BYP4 BYP5 BYP6 BYP7
+xarray OUT0 OUT1 OUT2 OUT3 OUT4 OUT5 OUT6 OUT7 OUTS VB VCAS
++ SMP0 SMP1 SMP2 SMP3 SMP4 SMP5 SMP6 SMP7 SMP8 BYP0 BYP1 BYP2 BYP3 BYP4 BYP5 BYP6 BYP7 BYP8
 + VDD VSS bls_sinkarray
 
-xmux OUT0 OUT1 OUT2 OUT3 OUT4 OUT5 OUT6 OUT7 BUS0 BUS1 BUS2 BUS3 BUS4 BUS5 BUS6 BUS7
-+ VB VCAS ICAL PAD LSEL0 LSEL1 LSEL2 LSEL3 LSEL4 LSEL5 LSEL6 LSEL7 CALEN PADEN
+xmux OUT0 OUT1 OUT2 OUT3 OUT4 OUT5 OUT6 OUT7 OUTS BUS0 BUS1 BUS2 BUS3 BUS4 BUS5 BUS6 BUS7
++ VB VCAS ICAL PAD LSEL0 LSEL1 LSEL2 LSEL3 LSEL4 LSEL5 LSEL6 LSEL7 LSEL8 CALEN PADEN
 + VDD VSS bls_tmux
 
 * array-level wiring: VB and VCAS run the length of the array
-cvbw VB VSS 40f
-cvcw VCAS VSS 40f
+cvbw VB VSS 45f
+cvcw VCAS VSS 45f
 .ends

@@ -1,10 +1,20 @@
 # sequencer rtl for d_cosim
-# benches/seq_cosim.inc finds the vvp through the include written here, so
-# decks work from any folder
-build/rtl/bls_sequencer.vvp build/rtl/bls_sequencer_vvp.inc &: rtl/bls_sequencer.sv
+# benches/seq_cosim.inc includes the model line written here, so decks work from
+# any folder. The path stands on the .model line itself, where signoff replaces it
+# with a link in each run folder; ngspice would lower the case of a path carried
+# by a .param. The include is rewritten on every make, so a moved clone gets its
+# own path, and a deck without it stops at its include.
+build/rtl/bls_sequencer.vvp: rtl/bls_sequencer.sv
 	@mkdir -p build/rtl
-	iverilog -g2012 -Wall -s bls_sequencer -o build/rtl/bls_sequencer.vvp rtl/bls_sequencer.sv
-	echo '.param bls_sequencer_vvp="$(abspath build/rtl/bls_sequencer.vvp)"' > build/rtl/bls_sequencer_vvp.inc
+	iverilog -g2012 -Wall -s bls_sequencer -o $@ $<
+
+build/rtl/bls_sequencer_vvp.inc: build/rtl/bls_sequencer.vvp FORCE
+	@rm -f $@
+	test -r $(abspath $<)
+	echo '.model sequencer_logic d_cosim simulation="ivlng" sim_args=["$(abspath $<)"]' > $@
+
+.PHONY: FORCE
+FORCE:
 
 # sequencer on sg13g2_stdcell
 build/syn/bls_sequencer.spice build/syn/bls_sequencer.v &: rtl/bls_sequencer.sv syn/synth.tcl

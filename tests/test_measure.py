@@ -14,14 +14,15 @@ SCRIPT = Path(__file__).resolve().parents[1] / "benches" / "measure.py"
 
 REF = 100e-9
 VDD = 1.2
-COLUMNS = 8
+BUSES = 8
+SLOTS = 9
 SLOT = 10e-6
 SELECT = 9e-6
 FIRST_RISE = 5e-6
 ROUNDS = 3
 STEP = 0.1e-6
 EDGE = 10e-9
-END = FIRST_RISE + ROUNDS * COLUMNS * SLOT + 10e-6
+END = FIRST_RISE + ROUNDS * SLOTS * SLOT + 10e-6
 
 
 def kind(name):
@@ -83,13 +84,13 @@ def failed(result):
     return result.stderr
 
 
-def rise_time(round_number, column):
-    return FIRST_RISE + ((round_number - 1) * COLUMNS + column) * SLOT
+def rise_time(round_number, slot):
+    return FIRST_RISE + ((round_number - 1) * SLOTS + slot) * SLOT
 
 
 def schedule():
-    return [[rise_time(number, column) for number in range(1, ROUNDS + 1)]
-            for column in range(COLUMNS)]
+    return [[rise_time(number, slot) for number in range(1, ROUNDS + 1)]
+            for slot in range(SLOTS)]
 
 
 def time_grid(rises, extra=()):
@@ -115,13 +116,13 @@ def triangle(time, peak, half_width, height):
 
 def array_vectors(time, rises, currents, buses=None, current_name="i(vbus{})"):
     vectors = {"time": time}
-    for column in range(COLUMNS):
-        vectors[current_name.format(column)] = currents[column]
-    for column in range(COLUMNS):
-        vectors[f"v(lsel{column})"] = select_wave(time, rises[column])
+    for bus in range(BUSES):
+        vectors[current_name.format(bus)] = currents[bus]
+    for slot in range(SLOTS):
+        vectors[f"v(lsel{slot})"] = select_wave(time, rises[slot])
     if buses is not None:
-        for column in range(COLUMNS):
-            vectors[f"v(bus{column})"] = buses[column]
+        for bus in range(BUSES):
+            vectors[f"v(bus{bus})"] = buses[bus]
     return vectors
 
 
@@ -134,10 +135,10 @@ def spread_case(path, binary=True, current_name="i(vbus{})"):
     bus_peaks = [rise_time(2, 2) + 3e-6, rise_time(1, 4) + 3e-6, rise_time(3, 1) + 3e-6]
     time = time_grid(rises, bus_peaks)
     switch = rise_time(2, 0) - 2e-6
-    currents = [REF * (1 + np.where(time < switch, BYPASS[column], CORRECTED[column]) / 100)
-                for column in range(COLUMNS)]
+    currents = [REF * (1 + np.where(time < switch, BYPASS[bus], CORRECTED[bus]) / 100)
+                for bus in range(BUSES)]
 
-    buses = [np.full_like(time, 0.5) for _ in range(COLUMNS)]
+    buses = [np.full_like(time, 0.5) for _ in range(BUSES)]
     buses[5] -= triangle(time, bus_peaks[0], 1e-6, 3e-3)
     buses[2] += triangle(time, bus_peaks[1], 1e-6, 20e-3)
     buses[2] += triangle(time, bus_peaks[2], 1e-6, 20e-3)
@@ -155,11 +156,13 @@ def test_spread_recovered(tmp_path, binary):
 
     sigma_corr = math.sqrt(0.98 / 7)
     assert values["sigma_byp_pct"] == pytest.approx(2.0, rel=1e-6)
+    assert values["byp_mean_err_pct"] == pytest.approx(0.0, abs=1e-9)
     assert values["sigma_corr_pct"] == pytest.approx(sigma_corr, rel=1e-6)
     assert values["sigma_ratio"] == pytest.approx(2.0 / sigma_corr, rel=1e-6)
     assert values["worst_err_pct"] == pytest.approx(1.0, rel=1e-6)
     assert values["settle_excursion_pct"] == pytest.approx(0.0, abs=1e-9)
     assert values["bus_excursion_mv"] == pytest.approx(3.0, rel=1e-6)
+    assert values["handover_step_mv"] == pytest.approx(0.0, abs=1e-9)
 
 
 def test_spread_of_first_round(tmp_path):
@@ -177,6 +180,7 @@ def test_spread_with_reference(tmp_path):
     values = figures(run("array", raw, "--bypass-at", 2e-6, "--ref", 50e-9))
 
     assert values["sigma_byp_pct"] == pytest.approx(4.0, rel=1e-6)
+    assert values["byp_mean_err_pct"] == pytest.approx(100.0, rel=1e-6)
     assert values["worst_err_pct"] == pytest.approx(102.0, rel=1e-6)
 
 
@@ -193,6 +197,7 @@ def test_bypass_figures_need_instant(tmp_path):
     values = figures(run("array", raw))
 
     assert "sigma_byp_pct" not in values
+    assert "byp_mean_err_pct" not in values
     assert "sigma_ratio" not in values
     assert values["sigma_corr_pct"] == pytest.approx(math.sqrt(0.98 / 7), rel=1e-6)
 
@@ -202,8 +207,8 @@ def test_bypass_figures_need_instant(tmp_path):
 def flat_case(path, rises=None, order=None, buses=False):
     rises = schedule() if rises is None else rises
     time = time_grid(rises)
-    currents = [np.full_like(time, REF) for _ in range(COLUMNS)]
-    bus_levels = [np.full_like(time, 0.5) for _ in range(COLUMNS)] if buses else None
+    currents = [np.full_like(time, REF) for _ in range(BUSES)]
+    bus_levels = [np.full_like(time, 0.5) for _ in range(BUSES)] if buses else None
     vectors = array_vectors(time, rises, currents, bus_levels)
     if order is not None:
         vectors = {name: vectors[name] for name in order}
@@ -215,7 +220,7 @@ def test_swapped_pulses(tmp_path):
     rises[3][0], rises[4][0] = rises[4][0], rises[3][0]
     message = failed(run("array", flat_case(tmp_path / "swapped.raw", rises)))
 
-    assert "0 1 2 4 3 5 6 7" in message
+    assert "0 1 2 4 3 5 6 7 8" in message
 
 
 def test_swapped_pulses_in_judged_round(tmp_path):
@@ -224,7 +229,7 @@ def test_swapped_pulses_in_judged_round(tmp_path):
     message = failed(run("array", flat_case(tmp_path / "swapped.raw", rises)))
 
     assert "round 2" in message
-    assert "0 1 2 4 3 5 6 7" in message
+    assert "0 1 2 4 3 5 6 7 8" in message
 
 
 def test_missing_pulse_in_judged_round(tmp_path):
@@ -232,7 +237,7 @@ def test_missing_pulse_in_judged_round(tmp_path):
     del rises[5][1]
     message = failed(run("array", flat_case(tmp_path / "missing.raw", rises)))
 
-    assert "0 1 2 3 4 6 7" in message
+    assert "0 1 2 3 4 6 7 8" in message
 
 
 def test_judged_round_past_the_run(tmp_path):
@@ -253,13 +258,15 @@ def test_flat_case_passes(tmp_path):
     assert values["sigma_corr_pct"] == 0
     assert values["worst_err_pct"] == 0
     assert values["bus_excursion_mv"] == 0
+    assert values["handover_step_mv"] == 0
 
 
 @pytest.mark.parametrize("family", ["i(vbus{})", "v(lsel{})", "v(bus{})"])
 def test_header_column_order(tmp_path, family):
-    names = ["time"] + [pattern.format(column)
-                        for pattern in ("i(vbus{})", "v(lsel{})", "v(bus{})")
-                        for column in range(COLUMNS)]
+    names = ["time"] + [pattern.format(index)
+                        for pattern, count in (("i(vbus{})", BUSES), ("v(lsel{})", SLOTS),
+                                               ("v(bus{})", BUSES))
+                        for index in range(count)]
     first, second = names.index(family.format(3)), names.index(family.format(4))
     names[first], names[second] = names[second], names[first]
     raw = flat_case(tmp_path / "header.raw", order=names, buses=True)
@@ -314,7 +321,7 @@ def test_missing_file(tmp_path):
 def test_missing_vector(tmp_path):
     rises = schedule()
     time = time_grid(rises)
-    vectors = array_vectors(time, rises, [np.full_like(time, REF)] * COLUMNS)
+    vectors = array_vectors(time, rises, [np.full_like(time, REF)] * BUSES)
     del vectors["i(vbus6)"]
     raw = write_raw(tmp_path / "missing.raw", vectors)
 
@@ -362,7 +369,7 @@ def test_time_not_increasing(tmp_path):
 
 @pytest.mark.parametrize("sign", [1, -1], ids=["negative_larger", "positive_larger"])
 def test_worst_error_by_magnitude(tmp_path, sign):
-    offsets = [0] * COLUMNS
+    offsets = [0] * BUSES
     offsets[2], offsets[5] = -3 * sign, 2 * sign
     rises = schedule()
     time = time_grid(rises)
@@ -376,21 +383,18 @@ def test_worst_error_by_magnitude(tmp_path, sign):
 def test_settle_excursion_by_magnitude(tmp_path, sign):
     rises = schedule()
     boundary = rise_time(2, 3)
-    peaks = [boundary + 0.5e-6, boundary + 1.5e-6, boundary + 1e-6, boundary + 3e-6,
-             rise_time(1, 3) + 0.5e-6]
+    peaks = [boundary + 0.5e-6, boundary + 1.5e-6, boundary + 3e-6, rise_time(1, 3) + 0.5e-6]
     averaging = [peak + offset for peak in peaks for offset in (-50e-9, 50e-9)]
     time = time_grid(rises, peaks + averaging)
-    currents = [np.full_like(time, REF) for _ in range(COLUMNS)]
+    currents = [np.full_like(time, REF) for _ in range(BUSES)]
 
-    # counted: serving columns inside the window
+    # counted: buses inside the window
     currents[6] += triangle(time, peaks[0], 0.4e-6, sign * 0.8e-2 * REF)
     currents[1] -= triangle(time, peaks[1], 0.4e-6, sign * 0.5e-2 * REF)
 
-    # left out: the column in its slot, the one just out of it, past the window, round 1
-    currents[3] += triangle(time, peaks[2], 0.4e-6, 5e-2 * REF)
-    currents[2] -= triangle(time, peaks[2], 0.4e-6, 5e-2 * REF)
-    currents[5] += triangle(time, peaks[3], 0.4e-6, 4e-2 * REF)
-    currents[6] -= triangle(time, peaks[4], 0.4e-6, 6e-2 * REF)
+    # left out: past the window, round 1
+    currents[5] += triangle(time, peaks[2], 0.4e-6, 4e-2 * REF)
+    currents[6] -= triangle(time, peaks[3], 0.4e-6, 6e-2 * REF)
 
     raw = write_raw(tmp_path / "settle.raw", array_vectors(time, rises, currents))
     values = figures(run("array", raw))
@@ -398,6 +402,53 @@ def test_settle_excursion_by_magnitude(tmp_path, sign):
     # peak of the 100 ns running mean of a triangle with 0.4 us sides
     assert values["settle_excursion_pct"] == pytest.approx(0.8 * (1 - 0.05 / 0.8), rel=1e-6)
     assert values["worst_err_pct"] == pytest.approx(0.0, abs=1e-9)
+
+
+# spare handover
+
+def handover_case(path, order):
+    rises = schedule()
+    boundary = rise_time(2, 3)
+    spike = boundary + 60e-9
+    kick = boundary + 1e-6
+    if order == "spike_first":
+        # bus 3: the spare arrives with a spike, then the slot's kick
+        spiked, kicked, spike_at = 3, 3, spike
+    else:
+        # bus 4: the slot-3 kick, then the spare arrives at slot 4 with a spike
+        spiked, kicked, spike_at = 4, 4, rise_time(2, 4) + 60e-9
+    extra = [spike_at + offset for offset in (-50e-9, 0, 50e-9, 150e-9, 200e-9)]
+    extra += [kick + offset for offset in (-50e-9, 50e-9)]
+    time = time_grid(rises, extra)
+
+    currents = [np.full_like(time, REF) for _ in range(BUSES)]
+    currents[spiked] += triangle(time, spike_at, 50e-9, 0.6 * REF)
+    currents[kicked] += triangle(time, kick, 0.4e-6, 0.3e-2 * REF)
+
+    buses = [np.full_like(time, 0.6) for _ in range(BUSES)]
+    buses[spiked] -= triangle(time, spike_at, 50e-9, 4e-3)
+    return write_raw(path, array_vectors(time, rises, currents, buses))
+
+
+@pytest.mark.parametrize("order", ["spike_first", "kick_first"])
+def test_handover_spike_and_kick(tmp_path, order):
+    values = figures(run("array", handover_case(tmp_path / "handover.raw", order)))
+
+    assert values["settle_excursion_pct"] == pytest.approx(0.3 * (1 - 0.05 / 0.8), rel=1e-6)
+    assert values["handover_step_mv"] == pytest.approx(4.0, rel=1e-6)
+    assert values["bus_excursion_mv"] == pytest.approx(4.0, rel=1e-6)
+
+
+def test_spike_after_handover_counts(tmp_path):
+    rises = schedule()
+    late = rise_time(2, 3) + 400e-9
+    time = time_grid(rises, [late + offset for offset in (-50e-9, 0, 50e-9)])
+    currents = [np.full_like(time, REF) for _ in range(BUSES)]
+    currents[3] += triangle(time, late, 50e-9, 0.6 * REF)
+    raw = write_raw(tmp_path / "late.raw", array_vectors(time, rises, currents))
+
+    # a 100 ns mean of a triangle 100 ns wide at its base holds half its area
+    assert figures(run("array", raw))["settle_excursion_pct"] == pytest.approx(30.0, rel=1e-3)
 
 
 @pytest.mark.parametrize("sign", [1, -1], ids=["up_then_down", "down_then_up"])
@@ -415,28 +466,33 @@ def test_drift_by_magnitude(tmp_path, sign):
 def droop_case(path):
     rises = schedule()
     time = time_grid(rises)
-    currents = []
-    for column in range(COLUMNS):
-        starts = np.array([rise_time(0, column)] + rises[column])
+
+    # every column and the spare droop from the end of their own slot
+    held = []
+    for slot in range(SLOTS):
+        starts = np.array([rise_time(0, slot)] + rises[slot])
         last = starts[np.searchsorted(starts, time, side="right") - 1]
         age = time - last - SLOT
-        currents.append(np.where(age < 0, REF, REF * (1 - 0.01 * age / 100e-6)))
+        held.append(np.where(age < 0, REF, REF * (1 - 0.01 * age / 100e-6)))
+
+    # the spare serves each bus while its column is on the line
+    currents = []
+    for bus in range(BUSES):
+        selected = select_wave(time, rises[bus]) > VDD / 2
+        currents.append(np.where(selected, held[SLOTS - 1], held[bus]))
     return write_raw(path, array_vectors(time, rises, currents))
 
 
 def test_droop_by_age(tmp_path):
     values = figures(run("array", droop_case(tmp_path / "droop.raw")))
 
-    # ages 5 to 65 us at the middle of every slot, the keeper-held bus at ref
-    errors = [0, 0.05, 0.15, 0.25, 0.35, 0.45, 0.55, 0.65]
-    mean = sum(errors) / 8
-    sigma_corr = math.sqrt(sum((error - mean) ** 2 for error in errors) / 7)
-    assert sigma_corr == pytest.approx(statistics.stdev(errors), rel=1e-12)
+    # ages 5 to 75 us at the middle of every slot, the spare among them
+    errors = [0.05 + 0.1 * index for index in range(BUSES)]
+    assert values["sigma_corr_pct"] == pytest.approx(statistics.stdev(errors), rel=1e-6)
+    assert values["sigma_corr_pct"] == pytest.approx(0.1 * math.sqrt(6), rel=1e-6)
+    assert values["worst_err_pct"] == pytest.approx(0.75, rel=1e-6)
 
-    assert values["sigma_serving_pct"] == pytest.approx(0.22, abs=0.01)
-    assert values["sigma_serving_pct"] == pytest.approx(0.1 * math.sqrt(56 / 12), rel=1e-6)
-    assert values["sigma_corr_pct"] == pytest.approx(sigma_corr, rel=1e-6)
-    assert values["worst_err_pct"] == pytest.approx(0.65, rel=1e-6)
+    # 10 us to the middle of the slot after a boundary, first reading 250 ns late on a handover
     assert values["settle_excursion_pct"] == pytest.approx(0.05, rel=1e-6)
 
 
@@ -472,7 +528,7 @@ NGSPICE_DECK = """\
 {sources}
 .control
 set num_threads=1
-tran 0.1u 180u
+tran 0.1u 200u
 write {folder}/array.raw time {vectors}
 set filetype=ascii
 write {folder}/array_ascii.raw time {vectors}
@@ -481,21 +537,22 @@ write {folder}/array_ascii.raw time {vectors}
 """
 
 
-@pytest.mark.skipif(shutil.which("ngspice") is None, reason="ngspice is not on PATH")
 def test_ngspice_raw(tmp_path):
+    assert shutil.which("ngspice") is not None, "ngspice is not on PATH"
     sources = []
-    for column in range(COLUMNS):
-        rise = FIRST_RISE + column * SLOT
-        load = 0.5 / (REF * (1 + BYPASS[column] / 100))
+    for bus in range(BUSES):
+        load = 0.5 / (REF * (1 + BYPASS[bus] / 100))
 
         # the source sits from ground to the bus so that the current drawn from the bus is positive
         sources += [
-            f"vbus{column} 0 bus{column} dc -0.5",
-            f"rload{column} bus{column} 0 {load!r}",
-            f"vlsel{column} lsel{column} 0 pulse(0 {VDD} {rise!r} 10n 10n 9u 80u)",
+            f"vbus{bus} 0 bus{bus} dc -0.5",
+            f"rload{bus} bus{bus} 0 {load!r}",
         ]
-    vectors = " ".join(f"vbus{column}#branch v(lsel{column}) v(bus{column})"
-                       for column in range(COLUMNS))
+    for slot in range(SLOTS):
+        rise = FIRST_RISE + slot * SLOT
+        sources.append(f"vlsel{slot} lsel{slot} 0 pulse(0 {VDD} {rise!r} 10n 10n 9u 90u)")
+    vectors = " ".join(f"vbus{bus}#branch v(bus{bus})" for bus in range(BUSES))
+    vectors += " " + " ".join(f"v(lsel{slot})" for slot in range(SLOTS))
     deck = tmp_path / "array.cir"
     deck.write_text(NGSPICE_DECK.format(sources="\n".join(sources), folder=tmp_path,
                                         vectors=vectors))

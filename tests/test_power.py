@@ -117,3 +117,55 @@ def test_round_either_edge_missing(tmp_path, window):
 def test_round_one_slot_off(tmp_path):
     log = write(tmp_path / "activity.log", ACTIVITY)
     assert "no lsel0 edge" in failed(tmp_path, f"check_round {log} 157504.4 237504.4")
+
+
+# co-simulation
+
+COSIM_LOG = """Circuit: buslinesink analog supply power over the second refresh round
+Reducing trtol to 1 for xspice 'A' devices
+No. of Data Rows : 12000
+"""
+
+
+def test_cosim_loaded(tmp_path):
+    log = write(tmp_path / "analog.log", COSIM_LOG)
+    result = call(tmp_path, f"check_cosim {log}")
+    assert result.returncode == 0, result.stderr
+
+
+@pytest.mark.parametrize("sign", [
+    "/tmp/casetest/bls_sequencer.vvp: Unable to open input file.",
+    "Instance: asequencer   Message: Warning: mismatched XSPICE/co-simulator input counts: 7/0.",
+], ids=["unopened", "no_ports"])
+def test_cosim_not_loaded(tmp_path, sign):
+    log = write(tmp_path / "analog.log", COSIM_LOG + sign + "\n")
+    assert "did not load" in failed(tmp_path, f"check_cosim {log}")
+
+
+def test_cosim_path_keeps_case(tmp_path):
+    folder = tmp_path / "Clone" / "Build"
+    folder.mkdir(parents=True)
+    vvp = write(folder / "Sequencer.vvp", "#! vvp\n")
+    deck = f'.model logic d_cosim simulation="ivlng" sim_args=["{vvp}"]\n'
+    result = call(tmp_path, f"puts [local_cosim {{{deck}}} {tmp_path}]")
+
+    assert result.returncode == 0, result.stderr
+    assert 'sim_args=["./sequencer.vvp"]' in result.stdout
+    assert (tmp_path / "sequencer.vvp").resolve() == vvp
+
+
+def test_cosim_path_must_open(tmp_path):
+    deck = '.model logic d_cosim simulation="ivlng" sim_args=["/nonexistent/Sequencer.vvp"]\n'
+    assert "does not open" in failed(tmp_path, f"local_cosim {{{deck}}} {tmp_path}")
+
+
+def test_inline_includes(tmp_path):
+    inner = tmp_path / "Models"
+    inner.mkdir()
+    write(inner / "leaf.inc", "rleaf a 0 1k\n")
+    write(tmp_path / "middle.inc", ".include Models/leaf.inc\nrmiddle a b 1k\n")
+    top = write(tmp_path / "top.sp", "title\n.include middle.inc\n.end\n")
+    result = call(tmp_path, f"puts -nonewline [inline {top}]")
+
+    assert result.returncode == 0, result.stderr
+    assert result.stdout == "title\nrleaf a 0 1k\nrmiddle a b 1k\n.end\n"

@@ -9,8 +9,6 @@ T {sink} -60 -440 0 0 0.4 0.4 {}
 T {sample switch} 580 -440 0 0 0.4 0.4 {}
 T {bypass switch} 1220 -440 0 0 0.4 0.4 {}
 T {local inverters} 1540 -440 0 0 0.4 0.4 {}
-T {wire loads} 2180 -440 0 0 0.4 0.4 {}
-T {the caps override format so their lines carry no m=} 2180 240 0 0 0.25 0.25 {}
 C {devices/opin.sym} -320 -360 0 0 {name=p1 lab=OUT}
 C {devices/ipin.sym} -320 -320 0 0 {name=p2 lab=VB}
 C {devices/ipin.sym} -320 -280 0 0 {name=p3 lab=VCAS}
@@ -18,16 +16,26 @@ C {devices/ipin.sym} -320 -240 0 0 {name=p4 lab=SMP}
 C {devices/ipin.sym} -320 -200 0 0 {name=p5 lab=BYP}
 C {devices/iopin.sym} -320 -160 0 0 {name=p6 lab=VDD}
 C {devices/iopin.sym} -320 -120 0 0 {name=p7 lab=VSS}
-C {sg13g2_pr/sg13_lv_nmos.sym} 0 -110 0 0 {name=mn w=0.2u l=8u ng=1 m=1 model=sg13_lv_nmos spiceprefix=x}
+C {sg13g2_pr/sg13_lv_nmos.sym} 0 -110 0 0 {name=mna w=0.2u l=4u ng=1 m=1 model=sg13_lv_nmos spiceprefix=x}
 N 20 -140 20 -170 {lab=nd}
 C {devices/lab_pin.sym} 20 -170 0 1 {name=l1 lab=nd}
-N 20 -80 20 -50 {lab=VSS}
-C {devices/lab_pin.sym} 20 -50 0 1 {name=l2 lab=VSS}
+N 20 -80 20 -50 {lab=ns}
+C {devices/lab_pin.sym} 20 -50 0 1 {name=l2 lab=ns}
 N -20 -110 -50 -110 {lab=G}
 C {devices/lab_pin.sym} -50 -110 0 0 {name=l3 lab=G}
 N 20 -110 110 -110 {lab=VSS}
 C {devices/lab_pin.sym} 110 -110 0 1 {name=l4 lab=VSS}
-T {sink, low w/l keeps vg above 0.25 v} -60 -30 0 0 0.25 0.25 {}
+T {sink, two unit devices in series, low w/l keeps vg above 0.25 v} -60 -30 0 0 0.25 0.25 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 0 110 0 0 {name=mnb w=0.2u l=4u ng=1 m=1 model=sg13_lv_nmos spiceprefix=x}
+N 20 80 20 50 {lab=ns}
+C {devices/lab_pin.sym} 20 50 0 1 {name=l60 lab=ns}
+N 20 140 20 170 {lab=VSS}
+C {devices/lab_pin.sym} 20 170 0 1 {name=l61 lab=VSS}
+N -20 110 -50 110 {lab=G}
+C {devices/lab_pin.sym} -50 110 0 0 {name=l62 lab=G}
+N 20 110 110 110 {lab=VSS}
+C {devices/lab_pin.sym} 110 110 0 1 {name=l63 lab=VSS}
+T {second unit, the mirrors of bls_ref use the same 0.2u by 4u} -60 190 0 0 0.25 0.25 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 0 -330 0 0 {name=mc w=2u l=4u ng=1 m=1 model=sg13_lv_nmos spiceprefix=x}
 N 20 -360 20 -390 {lab=OUT}
 C {devices/lab_pin.sym} 20 -390 0 1 {name=l5 lab=OUT}
@@ -44,6 +52,7 @@ C {devices/lab_pin.sym} 340 -390 0 1 {name=l9 lab=G}
 N 340 -300 340 -270 {lab=VB}
 C {devices/lab_pin.sym} 340 -270 0 1 {name=l10 lab=VB}
 T {cc 2.2 pf, top plate on g} 280 -250 0 0 0.25 0.25 {}
+T {cc overrides format so its line carries no m=} 280 -220 0 0 0.25 0.25 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 640 -110 0 0 {name=sn w=0.3u l=0.13u ng=1 m=1 model=sg13_lv_nmos spiceprefix=x}
 N 660 -140 660 -170 {lab=G}
 C {devices/lab_pin.sym} 660 -170 0 1 {name=l11 lab=G}
@@ -144,21 +153,3 @@ C {devices/lab_pin.sym} 1870 -330 0 0 {name=l49 lab=BYP}
 N 1940 -330 2030 -330 {lab=VDD}
 C {devices/lab_pin.sym} 2030 -330 0 1 {name=l50 lab=VDD}
 T {byp inverter} 1860 -250 0 0 0.25 0.25 {}
-C {devices/capa.sym} 2260 -330 0 0 {name=cg value=5f format="@name @pinlist @value"}
-N 2260 -360 2260 -390 {lab=G}
-C {devices/lab_pin.sym} 2260 -390 0 1 {name=l51 lab=G}
-N 2260 -300 2260 -270 {lab=VSS}
-C {devices/lab_pin.sym} 2260 -270 0 1 {name=l52 lab=VSS}
-T {wire load on g} 2200 -250 0 0 0.25 0.25 {}
-C {devices/capa.sym} 2260 -110 0 0 {name=cvb value=10f format="@name @pinlist @value"}
-N 2260 -140 2260 -170 {lab=VB}
-C {devices/lab_pin.sym} 2260 -170 0 1 {name=l53 lab=VB}
-N 2260 -80 2260 -50 {lab=VSS}
-C {devices/lab_pin.sym} 2260 -50 0 1 {name=l54 lab=VSS}
-T {wire load on vb} 2200 -30 0 0 0.25 0.25 {}
-C {devices/capa.sym} 2260 110 0 0 {name=cout value=5f format="@name @pinlist @value"}
-N 2260 80 2260 50 {lab=OUT}
-C {devices/lab_pin.sym} 2260 50 0 1 {name=l55 lab=OUT}
-N 2260 140 2260 170 {lab=VSS}
-C {devices/lab_pin.sym} 2260 170 0 1 {name=l56 lab=VSS}
-T {wire load on out} 2200 190 0 0 0.25 0.25 {}

@@ -3,7 +3,7 @@
 
 set slices 8
 set here [file dirname [info script]]
-set rows {-440 -220 0 220 440}
+set rows {-440 -220 0 220 440 660 880 1100 1320}
 set items {}
 set count 0
 
@@ -62,11 +62,12 @@ set ports {}
 for {set k 0} {$k < $slices} {incr k} {
     lappend ports [list OUT$k iopin left]
 }
+lappend ports {OUTS iopin left}
 for {set k 0} {$k < $slices} {incr k} {
     lappend ports [list BUS$k iopin right]
 }
 lappend ports {VB ipin left} {VCAS ipin left} {ICAL ipin left} {PAD iopin right}
-for {set k 0} {$k < $slices} {incr k} {
+for {set k 0} {$k <= $slices} {incr k} {
     lappend ports [list LSEL$k ipin left]
 }
 lappend ports {CALEN ipin left} {PADEN ipin left} {VDD iopin top} {VSS iopin bottom}
@@ -78,30 +79,14 @@ title -720 ports
 set k 0
 foreach port $ports {
     lassign $port name kind
-    set x [expr {$k < 16 ? -700 : -400}]
-    set y [expr {[row 0] - 30 + 40 * ($k % 16)}]
+    set x [expr {$k < 18 ? -700 : -400}]
+    set y [expr {[row 0] - 30 + 40 * ($k % 18)}]
     incr k
     lappend items "C {devices/$kind.sym} $x $y 0 0 {name=p$k lab=$name}"
 }
 
-# keeper and park chain
-set lines [slice_x $slices]
-title 0 keeper
-mos n mk 0 [row 2] kd VB VSS VSS 1u 40u "keeper sink, reference size"
-mos n mkc 0 [row 1] kout VCAS kd VSS 2u 4u "keeper cascode"
-load ckout 0 [row 3] kout 10f "wire load on kout"
-mos p mpl 0 [row 0] pk0 pk0 VDD VDD 0.3u 1u "park diode for the keeper"
-for {set k 0} {$k < $slices} {incr k} {
-    set drain kout
-    if {$k + 1 < $slices} {
-        set drain pk[expr {$k + 1}]
-    }
-    mos p mpk$k [slice_x $k] [row 4] $drain LSEL$k pk$k VDD 1u 0.13u "park chain, open in slot $k"
-}
-load cline $lines [row 2] LINE 30f "wire load on line"
-text [expr {$lines - 60}] [expr {[row 3] + 40}] 0.25 "the caps override format so their lines carry no m="
-
 # bus slices
+set lines [slice_x [expr {$slices + 1}]]
 for {set k 0} {$k < $slices} {incr k} {
     set left [slice_x $k]
     set right [expr {$left + 320}]
@@ -110,15 +95,63 @@ for {set k 0} {$k < $slices} {incr k} {
     mos p bp$k $left [row 0] OUT$k LSEL$k BUS$k VDD 0.5u 0.13u "bus gate, on unless lsel$k"
     mos n ln$k $right [row 1] OUT$k LSEL$k LINE VSS 0.3u 0.13u "line gate, on with lsel$k"
     mos p lp$k $left [row 1] OUT$k lselb$k LINE VDD 0.3u 0.13u "line gate, on with lsel$k"
-    mos n kn$k $right [row 2] kout LSEL$k BUS$k VSS 0.3u 0.13u "keeper gate, on with lsel$k"
-    mos p kp$k $left [row 2] kout lselb$k BUS$k VDD 0.3u 0.13u "keeper gate, on with lsel$k"
+    mos n sn$k $right [row 2] OUTS LSEL$k BUS$k VSS 0.3u 0.13u "spare gate, on with lsel$k"
+    mos p sp$k $left [row 2] OUTS lselb$k BUS$k VDD 0.3u 0.13u "spare gate, on with lsel$k"
     mos n in$k $right [row 3] lselb$k LSEL$k VSS VSS 0.15u 0.13u "lsel$k inverter"
     mos p ip$k $left [row 3] lselb$k LSEL$k VDD VDD 0.3u 0.13u "lsel$k inverter"
     load cbus$k $right [row 4] BUS$k 20f "wire load on bus$k"
 }
 
+# spare slice
+set left [slice_x $slices]
+set right [expr {$left + 320}]
+title $left "spare slice"
+mos n ln$slices $right [row 1] OUTS LSEL$slices LINE VSS 0.3u 0.13u "spare line gate, on with lsel$slices"
+mos p lp$slices $left [row 1] OUTS lselb$slices LINE VDD 0.3u 0.13u "spare line gate, on with lsel$slices"
+mos n in$slices $right [row 3] lselb$slices LSEL$slices VSS VSS 0.15u 0.13u "lsel$slices inverter"
+mos p ip$slices $left [row 3] lselb$slices LSEL$slices VDD VDD 0.3u 0.13u "lsel$slices inverter"
+load couts $right [row 4] OUTS 10f "wire load on outs, routed past every bus"
+
+# park detect, high while no lsel is
+title 0 "park detect"
+for {set k 0} {$k <= $slices} {incr k} {
+    set drain parked
+    if {$k < $slices} {
+        set drain nor[expr {$k + 1}]
+    }
+    set source VDD
+    if {$k > 0} {
+        set source nor$k
+    }
+    mos p np$k [slice_x $k] [row 5] $drain LSEL$k $source VDD 0.3u 0.13u "nor of every lsel"
+    mos n nn$k [expr {[slice_x $k] + 320}] [row 5] parked LSEL$k VSS VSS 0.15u 0.13u "nor of every lsel"
+}
+mos n pin [expr {$lines + 320}] [row 5] parkedb parked VSS VSS 0.15u 0.13u "park inverter"
+mos p pip $lines [row 5] parkedb parked VDD VDD 0.3u 0.13u "park inverter"
+
+# spare park
+# the copy runs all the time at half the reference, so the mirror gate needs no
+# settling when a park starts; only the 4x output is switched
+title 0 "spare park"
+mos n pc1 0 [row 8] pcs VB VSS VSS 0.2u 4u "copy, unit devices: four in series for half the reference"
+mos n pc2 320 [row 8] pcm1 VB pcs VSS 0.2u 4u "copy unit"
+mos n pc3 640 [row 8] pcm2 VB pcm1 VSS 0.2u 4u "copy unit"
+mos n pc4 960 [row 8] pcn VB pcm2 VSS 0.2u 4u "copy unit"
+mos n pcc 0 [row 7] pcd VCAS pcn VSS 2u 4u "copy cascode, as in the column"
+mos p pmd 0 [row 6] pcd pcd VDD VDD 0.5u 5u "mirror diode"
+for {set k 0} {$k < 4} {incr k} {
+    mos p pmo$k [expr {320 * ($k + 1)}] [row 6] pmo pcd VDD VDD 0.5u 5u "mirror output, 4x the copy: the spare and the park diode"
+}
+mos p pms 1600 [row 6] PARK parkedb pmo VDD 0.5u 0.13u "output switch, on while parked"
+mos n pd1 1920 [row 8] pds PARK VSS VSS 0.2u 4u "park diode, two unit devices like the sink"
+mos n pd2 1920 [row 7] PARK PARK pds VSS 0.2u 4u "park diode, second unit"
+mos n psn 2560 [row 7] OUTS parked PARK VSS 0.3u 0.13u "park switch, on while parked"
+mos p psp 2240 [row 7] OUTS parkedb PARK VDD 0.3u 0.13u "park switch, on while parked"
+load cpark 2880 [row 7] PARK 5f "wire load on park"
+load cline $lines [row 2] LINE 30f "wire load on line"
+text [expr {$lines - 60}] [expr {[row 3] + 40}] 0.25 "the caps override format so their lines carry no m="
+
 # line switches
-title $lines "line switches"
 mos n cn $lines [row 1] LINE CALEN ICAL VSS 0.5u 0.13u "line to ical, on with calen"
 mos p cp $lines [row 0] LINE calenb ICAL VDD 0.5u 0.13u "line to ical, on with calen"
 mos n pn [expr {$lines + 320}] [row 1] LINE PADEN PAD VSS 0.5u 0.13u "line to pad, on with paden"
