@@ -12,10 +12,11 @@ RUNS := $(filter-out $(LOCKED),$(CONFIGS))
 
 .PHONY: all sim test pytest signoff clean
 
-all: $(NETLISTS) $(GENERATED) build/rtl/bls_sequencer_vvp.inc build/syn/bls_sequencer.spice
+all: $(NETLISTS) $(GENERATED) build/rtl/bls_sequencer_vvp.inc build/syn/bls_sequencer.spice layout
 
 include xschem/rules.mk
 include syn/rules.mk
+include layout/rules.mk
 
 spice/bls_sinkarray.spice: spice/gen_sinkarray.tcl
 	tclsh $<

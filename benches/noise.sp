@@ -1,41 +1,18 @@
 buslinesink held noise of column 0 in its calibration slot
-.include $ROOT/spice/bls_sinkarray.spice
-.include $ROOT/spice/buslinesink.spice
+.include $ROOT/benches/slot_fixture.inc
 
 * noise analysis stops under KLU, so the deck sets the solver itself
 .option sparse
-
-vdd vdd 0 {vdd}
-rsup vdd vddi 1
 iref vddi iref dc 100n ac 1
+vsmp0 smp0 vddi 0
 
-* slot 0 with column 0 diode-connected onto ICAL and the spare on bus 0, the other
-* columns in bypass, which gives their held gates an operating point with no floating node
-xdut iref pad bus0 bus1 bus2 bus3 bus4 bus5 bus6 bus7
-+ vddi 0 0 0 0 0 0 0 0 0 vddi vddi vddi vddi vddi vddi vddi vddi
-+ vddi 0 0 0 0 0 0 0 0 vddi 0 vddi 0 buslinesink
-
-vpadsrc padsrc 0 0.6
-rpad padsrc pad 1k
-
-* each bus loaded by a pixel in reset and 1 pF
-.subckt busload bus vdd
-xpix vdd 0 vdd bus vdd 0 bls_pixel
-cbus bus 0 1p
-.ends
-xl0 bus0 vddi busload
-xl1 bus1 vddi busload
-xl2 bus2 vddi busload
-xl3 bus3 vddi busload
-xl4 bus4 vddi busload
-xl5 bus5 vddi busload
-xl6 bus6 vddi busload
-xl7 bus7 vddi busload
-
-* replica column for gm/ID, diode-connected on 100 nA with a reference of its own
+* replica for gm/ID: column 0 of a second array, diode-connected on 100 nA with a
+* reference of its own, the other columns in bypass on a fixed level
 irr vddi irefr dc 100n
 xrref irefr vbr vcasr icalr 0 vddi 0 bls_ref
-xrcol outr vbr vcasr vddi 0 vddi 0 bls_column
+vrout routs 0 0.6
+xrarray outr routs routs routs routs routs routs routs routs vbr vcasr
++ vddi 0 0 0 0 0 0 0 0 0 vddi vddi vddi vddi vddi vddi vddi vddi vddi 0 bls_sinkarray
 irep vddi outr dc 100n
 
 * kT/C on 2.2 pF through an ideal resistor, a kit switch and a kit poly resistor
@@ -49,7 +26,7 @@ cckp ckp 0 2.2p
 
 .control
 op
-print v(xdut.xarray.xcol0.g) v(xdut.vb) v(xdut.out0)
+print v(xarray.xcol0.g) v(vb) v(out0)
 
 noise v(ckr) vck dec 20 1 100g
 set ktc_ref = $&onoise_total
@@ -61,9 +38,9 @@ set ktc_poly = $&onoise_total
 * the held value is the charge on Cc, so the output is G against VB, from 1 kHz because
 * flicker noise slower than the 90 us renewal is nearly common to successive refreshes
 * and the sink's own is auto-zeroed
-noise v(xdut.xarray.xcol0.g, xdut.vb) iref dec 20 1k 1g
+noise v(xarray.xcol0.g, vb) iref dec 20 1k 1g
 set held = $&onoise_total
-noise v(xdut.xarray.xcol0.g) iref dec 20 1k 1g
+noise v(xarray.xcol0.g) iref dec 20 1k 1g
 set gate = $&onoise_total
 
 dc irep 99n 101n 2n

@@ -32,7 +32,7 @@ foreach model {psp103 psp103_nqs r3_cmc mosvar} {
 }
 write_text $dir/.spiceinit $init
 
-set fixture [local_cosim [inline $root/benches/array_fixture.inc] $dir]
+set fixture [local_cosim [inline $root/benches/array_fixture.inc [subcircuits $netlist]] $dir]
 write_text $dir/analog.sp [string map [list HEADER $header NETLIST $netlist FIXTURE $fixture] {buslinesink analog supply power over the second refresh round
 .include HEADER
 .include NETLIST

@@ -31,16 +31,33 @@ proc write_text {path text} {
     close $channel
 }
 
-# a deck with its includes written out, so that paths in it can be changed
-proc inline {path} {
+proc subcircuits {path} {
+    set names {}
+    foreach {line name} [regexp -all -inline -nocase -line {^\.subckt\s+(\S+)} [read_text $path]] {
+        lappend names [string tolower $name]
+    }
+    return $names
+}
+
+# a deck with its includes written out, so that paths in it can be changed; the
+# subcircuits named in skip come from the sign-off netlist instead
+proc inline {path {skip {}}} {
     set text ""
+    set dropping 0
     foreach line [split [string trimright [read_text $path] \n] \n] {
-        if {[regexp -nocase {^\.include\s+(\S+)} $line -> name]} {
+        if {$dropping} {
+            if {[regexp -nocase {^\.ends\M} $line]} {
+                set dropping 0
+            }
+        } elseif {[regexp -nocase {^\.subckt\s+(\S+)} $line -> name]
+                && [string tolower $name] in $skip} {
+            set dropping 1
+        } elseif {[regexp -nocase {^\.include\s+(\S+)} $line -> name]} {
             set name [string trim $name {"'}]
             if {[file pathtype $name] ne "absolute"} {
                 set name [file join [file dirname $path] $name]
             }
-            append text [inline [file normalize $name]]
+            append text [inline [file normalize $name] $skip]
         } else {
             append text $line \n
         }

@@ -12,7 +12,7 @@ xmux OUT0 OUT1 OUT2 OUT3 OUT4 OUT5 OUT6 OUT7 OUTS BUS0 BUS1 BUS2 BUS3 BUS4 BUS5 
 + VB VCAS ICAL PAD LSEL0 LSEL1 LSEL2 LSEL3 LSEL4 LSEL5 LSEL6 LSEL7 LSEL8 CALEN PADEN
 + VDD VSS bls_tmux
 
-* array-level wiring: VB and VCAS run the length of the array
-cvbw VB VSS 45f
-cvcw VCAS VSS 45f
+* routes from bls_ref to the drawn array, whose own wiring comes from extraction
+cvbw VB VSS 20f
+cvcw VCAS VSS 20f
 .ends

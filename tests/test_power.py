@@ -169,3 +169,19 @@ def test_inline_includes(tmp_path):
 
     assert result.returncode == 0, result.stderr
     assert result.stdout == "title\nrleaf a 0 1k\nrmiddle a b 1k\n.end\n"
+
+
+def test_inline_leaves_out_netlist_cells(tmp_path):
+    write(tmp_path / "cells.inc", ".subckt bls_sinkarray a b\nxcol0 a b bls_column\n.ends\nrkeep a 0 1k\n")
+    top = write(tmp_path / "top.sp", "title\n.include cells.inc\n.end\n")
+    result = call(tmp_path, f"puts -nonewline [inline {top} bls_sinkarray]")
+
+    assert result.returncode == 0, result.stderr
+    assert result.stdout == "title\nrkeep a 0 1k\n.end\n"
+
+
+def test_netlist_subcircuits(tmp_path):
+    netlist = write(tmp_path / "netlist.spice", "* cells\n.SUBCKT Bls_Ref a b\n.ends\n.subckt bls_tmux c\n.ends\n")
+    result = call(tmp_path, f"puts [subcircuits {netlist}]")
+
+    assert result.stdout.split() == ["bls_ref", "bls_tmux"]
