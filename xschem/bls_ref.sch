@@ -287,13 +287,23 @@ T {mirror into the vcas diode} 2100 -30 0 0 0.25 0.25 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 2160 110 0 0 {name=mvd w=0.15u l=46u ng=1 m=1 model=sg13_lv_nmos spiceprefix=x}
 N 2180 80 2180 50 {lab=VCAS}
 C {devices/lab_pin.sym} 2180 50 0 1 {name=l105 lab=VCAS}
-N 2180 140 2180 170 {lab=VSS}
-C {devices/lab_pin.sym} 2180 170 0 1 {name=l106 lab=VSS}
+N 2180 140 2180 170 {lab=vw}
+C {devices/lab_pin.sym} 2180 170 0 1 {name=l106 lab=vw}
 N 2140 110 2110 110 {lab=VCAS}
 C {devices/lab_pin.sym} 2110 110 0 0 {name=l107 lab=VCAS}
 N 2180 110 2270 110 {lab=VSS}
 C {devices/lab_pin.sym} 2270 110 0 1 {name=l108 lab=VSS}
 T {vcas diode, l 46u puts the sinks at 130 mv} 2100 190 0 0 0.25 0.25 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 2160 330 0 0 {name=mvw w=640u l=0.5u ng=8 m=1 model=sg13_lv_nmos spiceprefix=x}
+N 2180 300 2180 270 {lab=vw}
+C {devices/lab_pin.sym} 2180 270 0 1 {name=l240 lab=vw}
+N 2180 360 2180 390 {lab=VSS}
+C {devices/lab_pin.sym} 2180 390 0 1 {name=l241 lab=VSS}
+N 2140 330 2110 330 {lab=vw}
+C {devices/lab_pin.sym} 2110 330 0 0 {name=l242 lab=vw}
+N 2180 330 2270 330 {lab=VSS}
+C {devices/lab_pin.sym} 2270 330 0 1 {name=l243 lab=VSS}
+T {wide diode under the vcas diode, 640u so that its vgs adds sink vds at cold and little at 70 c} 2100 410 0 0 0.25 0.25 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 2520 -330 0 0 {name=mcp3 w=2u l=4u ng=1 m=1 model=sg13_lv_nmos spiceprefix=x}
 N 2540 -360 2540 -390 {lab=pg}
 C {devices/lab_pin.sym} 2540 -390 0 1 {name=l109 lab=pg}
