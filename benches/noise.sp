@@ -43,8 +43,9 @@ set held = $&onoise_total
 noise v(xarray.xcol0.g) iref dec 20 1k 1g
 set gate = $&onoise_total
 
-dc irep 99n 101n 2n
-let gm_id = ln(101/99) / (v(outr)[1] - v(outr)[0])
+* the first point of a sweep can land off the curve, so it is not used
+dc irep 97n 103n 1n
+let gm_id = ln(101/99) / (v(outr)[4] - v(outr)[2])
 let ktc_check = $ktc_switch / $ktc_ref
 let ktc_poly_check = $ktc_poly / $ktc_ref
 let gate_noise_uv = 1e6 * $gate
