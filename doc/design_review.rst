@@ -3,12 +3,11 @@ Design review
 
 The plan was reviewed before design work by reviewers who had only the
 requirements and the plan. A second review of the plan and the specification
-added three cases (S1 to S3). A review of the first circuit added R14 to R22.
-Of those, R17 and R21 on the power bench are closed and listed below. The
-others come with the spare column, the unit-device mirrors, the start-up margin
-and the refresh-kick repair, which stand in the pending list. Each row gives
-the failing case found, its severity, the fix taken or the reason for none,
-and the test or run that covers it. A part not built yet is named as such, and stands in the pending list of the sign-off.
+added three cases (S1 to S3). A review of the first circuit added R14 to R18,
+and a review of the change from a keeper to a spare column added R19 to R22.
+Each row gives the failing case found, its severity, the fix taken or the
+reason for none, and the test or run that covers it. A part not built yet is
+named as such, and stands in the pending list of the sign-off.
 
 .. list-table::
    :header-rows: 1
@@ -43,7 +42,7 @@ and the test or run that covers it. A part not built yet is named as such, and s
        a slot that stored nothing.
      - wrong measurement
      - BYP and TEST act only at slot boundaries, refresh restarts at column 0,
-       READY returns after eight complete slots.
+       READY returns after nine complete slots (eight columns and the spare).
      - seq_bench sweeping BYP and TEST edges over all ten cycles, not built yet
    * - R4
      - TEST froze every offset with READY high. A 1 ms dwell at 70 C droops a
@@ -65,8 +64,8 @@ and the test or run that covers it. A part not built yet is named as such, and s
      - The bus of the column in its slot had no sink, so the follower charged
        it by about 90 mV and it missed the next slot.
      - wrong measurement
-     - One keeper, a cascoded VB mirror, is gated onto BUS_k during slot k. A
-       park path keeps its drain up between slots.
+     - A ninth column, the spare, takes BUS_k during slot k (R14). The
+       keeper of the first circuit is gone.
      - array bench figure bus_excursion_mv over the judged round, all eight
        buses
    * - R7
@@ -79,11 +78,8 @@ and the test or run that covers it. A part not built yet is named as such, and s
      - Each refresh kicked VB and so every served column, and the VB pole
        slowed calibration settling.
      - degrades margin
-     - ICAL parked on a replica diode, VB decoupled by 3 pF. The array bench
-       (signoff run, schematic) still shows a common kick of the served columns when SMP closes, 1.2%
-       at typical, 1.8% at fast and 3.4% at slow, against a 0.1% budget: the
-       charge that OUT_k brings from its bus lands on G_k and couples to VB
-       through Cc.
+     - ICAL parked on a replica diode, VB decoupled by 3 pF. A common kick of
+       the served columns when SMP closes remains (R18).
      - array bench figure settle_excursion_pct; row refresh_kick is pending
    * - R9
      - Sequencer power was understated; 26 to 44 flip-flops at 27 fJ a cycle
@@ -114,14 +110,49 @@ and the test or run that covers it. A part not built yet is named as such, and s
        noiseless transient cannot show it.
      - degrades margin
      - A .noise estimate of the held noise, reported beside sigma.
-     - the noise bench is not built yet
+     - noise bench at every corner (column 0 in its calibration slot, G
+       against VB from 1 kHz), row held_noise:
+       0.083 to 0.090% rms per refresh (signoff run in CI, extracted array),
+       an estimate
    * - R13
      - Per-column window means hid the droop-by-age spread seen by a
        column-parallel readout.
      - wrong measurement
      - Sigma is taken across columns at common instants, one in the middle
        of each slot of the second round, worst printed.
-     - pytest case with a linear droop by age giving 0.22%
+     - pytest case with a linear droop by age, which gives 0.1 x sqrt(6) =
+       0.245% over eight buses aged 5 to 75 us
+   * - R14
+     - The keeper, an uncorrected VB mirror, set the corrected sigma: the
+       corrected columns spread 0.02 to 0.07% while the keeper sat 1.2% below
+       them, and another draw of eight samples took the ratio to 4.57.
+     - blocks a row
+     - A ninth bls_column, the spare, is gated onto BUS_k during slot k and
+       refreshed in a ninth slot of its own, so a round takes 90 us and no
+       bus carries an uncorrected current.
+     - array bench over the locked samples at every corner, and one more draw
+       of eight samples at typical (seed 20261225, signoff sim of commit bcec608 outside CI, extracted
+       array): sigma_corr_pct 0.12 to 0.26%, sigma_ratio 8.4 to 19.9
+   * - R15
+     - With every gate on VB the columns carried 90.5 nA at typical, 55.5 nA
+       at slow and 129 nA at fast, because the reference was 1 um wide and
+       the sinks 0.2 um.
+     - degrades margin
+     - Every NMOS of bls_ref that mirrors the sink is built from its unit
+       device (0.2 um by 4 um) in series and parallel.
+     - array bench figure byp_mean_err_pct, row bypass_level at every corner
+       (at most 5%): 0.05% at slow, 1.7% at typical, 3.9% at fast (signoff
+       run in CI, extracted array)
+   * - R16
+     - Start-up took 47.5 us at slow and 50.95 us at slow process, 1.08 V and
+       70 C, against 50 us.
+     - blocks a row
+     - A start-up aid on a capacitor to VDD lifts VB and VCAS during the
+       supply ramp, and a unit-device detector on VCAS turns it off. Once off
+       it leaks 1.9 pA at fast (row startup_aid_leak, at most 10 pA).
+     - startup bench, rows startup_margin (40 us at every corner) and
+       startup_slow_hot (slow process, 1.08 V, 70 C): 15.2 to 24.3 us at the
+       corners and 20.5 us at the crossing (signoff run in CI)
    * - R17
      - The whole circuit with the sequencer on kit cells stopped with
        "Timestep too small" at a clock edge (68 us, about 20 CPU-minutes), so
@@ -134,7 +165,36 @@ and the test or run that covers it. A part not built yet is named as such, and s
        Liberty share was compared once with a transistor run of the cells
        (0.83 uW against 0.49 uW over the first round, pessimistic because
        report_power counts the flip-flops' clock energy about twice).
-     - power bench at typical, row power
+     - power bench at typical, row power: 2.26 uW on the nine-column circuit
+       (1.48 uW analog on transistors with the array extracted, 0.78 uW
+       sequencer from Liberty, signoff run in CI)
+   * - R18
+     - When SMP closes, OUT_k, which left its bus near 0.7 V, brings about
+       2 fC onto G_k and through Cc onto VB, so every served column moves
+       together and recovers in a few microseconds.
+     - degrades margin
+     - Open after three recorded attempts (design note "Served columns kicked
+       when SMP closes"). The plan's repair, LINE preset on a unit replica
+       diode during cycle 0, is not built.
+     - array bench figure settle_excursion_pct, row refresh_kick, pending:
+       0.46% at slow, 0.63% at typical, 0.73% at fast (signoff run in CI,
+       extracted array), down from 3.4% at slow once the bypass level came
+       within 5% of the reference
+   * - R19
+     - OUTS carries about 21 fF and, parked near 0.65 V, would bring 5 to
+       6 fC onto LINE in slot 8, about three times a column's kick, on all
+       eight buses at once.
+     - degrades margin
+     - Between its slots OUTS parks on a unit diode fed by a copy current that
+       runs only while every LSEL is low, so it waits near the calibration
+       level.
+     - array bench figure settle_excursion_pct, worst over the nine slots
+   * - R20
+     - Growing the VB capacitor to meet 0.1% takes 36 pF at typical and about
+       100 pF at slow, and the slower VB pole breaks start-up.
+     - degrades margin
+     - VB keeps about 3 pF. The kick stays pending (R18).
+     - row refresh_kick, pending with its figure
    * - R21
      - Even where the cells converge, they cost 13 to 34 CPU-seconds per
        simulated microsecond, so the judged round alone would take 30 to 50
@@ -142,14 +202,22 @@ and the test or run that covers it. A part not built yet is named as such, and s
      - blocks a row
      - As R17. The power bench takes about the CPU time of one array run.
      - power bench run time in the README
+   * - R22
+     - At a handover the BUS_k ammeter carries the charge that OUTS exchanges
+       with the bus, about 6 fC, which a 100 ns reading shows as tens of
+       percent, while leaving bus k out would leave the spare unjudged.
+     - wrong measurement
+     - Bus k is judged from 200 ns after any handover edge on it, and the
+       handover is printed as a bus-voltage step (handover_step_mv).
+     - pytest cases with a handover spike and a slow kick in both orders, and
+       a spike 400 ns after a handover that does count
    * - S1
      - Sigma over the serving columns leaves out the bus held by the keeper,
        which has only mirror accuracy. One bus 4.5% off among eight gives a
        sample deviation of 1.6%.
      - blocks a row
-     - sigma_corr_pct is taken over all eight bus currents, keeper included,
-       and the keeper and calibration copy are sized for matching (40 um2
-       NMOS, 80 um2 PMOS). sigma_serving_pct is printed beside it.
+     - sigma_corr_pct is taken over all eight bus currents, whichever column
+       or the spare serves each, so no bus is left out.
      - array bench, mismatch samples at every corner
    * - S2
      - The settling row judges a sink current that stays constant while the

@@ -8,23 +8,30 @@ capacitor that holds a per-column offset, found by auto-zeroing the column
 against one 100 nA reference in its own 10 us slot. This is the sampled-capacitor
 form of floating-gate mismatch trim in a subthreshold mirror. It cancels
 threshold and I0 mismatch at the calibration current. The main figure is the
-column-to-column current spread after correction.
+column-to-column current spread after correction, over all eight buses.
 
 ```
                  VB, VCAS
- IREF --> bls_ref --------------+------------------------+
-             | ICAL             |                        |
-             |           bls_sinkarray              bls_tmux
-             |           8 x bls_column    OUT[7:0]  bus, line and keeper gates --> BUS[7:0]
-             +--------------------------------------> LINE --> ICAL or PAD
- CLK RST_N TEST BYP CSEL --> bls_sequencer --> SMP BYPC LSEL CALEN PADEN READY
+ IREF --> bls_ref --------------+-------------------------+
+             | ICAL             |                         |
+             |           bls_sinkarray               bls_tmux
+             |           9 x bls_column   OUT[7:0]   bus, line and spare gates,
+             |           (8 and the spare) OUTS       spare park              --> BUS[7:0]
+             +---------------------------------------> LINE --> ICAL or PAD
+ CLK RST_N TEST BYP CSEL --> bls_sequencer --> SMP[8:0] BYPC[8:0] LSEL[8:0] CALEN PADEN READY
 ```
 
 During slot k the column leaves its bus for the calibration line, its gate is
 tied to its drain, and the column settles as a diode carrying ICAL, a copy of the
-reference. When SMP_k opens the gate voltage stays on Cc. A single keeper, a
-cascoded copy of VB, holds BUS_k while its column is away, so every bus is
-biased at every instant.
+reference. When SMP_k opens the gate voltage stays on Cc. A ninth column of the
+same design, the spare, serves BUS_k while column k is away, so every bus
+carries a corrected current at every instant. The spare is refreshed in a
+ninth slot of its own, in which every column serves its own bus. A round is
+therefore nine slots, and each held offset is renewed every 90 us rather than
+the 80 us of eight slots. No row names the renewal time, and the longest hold
+in a round (83 us) stays inside the 100 us that the hold row judges. Between
+its slots the spare parks on a unit diode fed by a copy current, near the
+calibration level.
 
 ## Blocks
 
@@ -34,72 +41,137 @@ biased at every instant.
 | bls_column | xschem schematic | xschem/bls_column.sch |
 | bls_tmux | xschem schematic, typed out by xschem/gen_tmux.tcl | xschem/bls_tmux.sch |
 | bls_pixel | xschem schematic (bench load and test vehicle) | xschem/bls_pixel.sch |
-| bls_sinkarray | SPICE, typed out by spice/gen_sinkarray.tcl | spice/bls_sinkarray.spice |
+| bls_sinkarray | SPICE, typed out by spice/gen_sinkarray.tcl; layout drawn by layout/bls_sinkarray.py | spice/bls_sinkarray.spice |
 | buslinesink | SPICE | spice/buslinesink.spice |
 | bls_sequencer | SystemVerilog | rtl/bls_sequencer.sv |
 
 Ports, slot timing and budgets follow the architecture. The design choices and
-the review of the plan are in doc/design_review.rst, and each design failure met
-on the way has a note in doc/notes/.
+the review of the plan are in the document "Design review", and each design
+failure met on the way has a design note of its own, all under doc/.
 
 ## Results
 
-The figures in the table come from one `signoff run signoff/buslinesink.toml` in a clean
-clone, on the schematic netlists with estimated wire loads (no layout exists
-yet). Worst is over the corners that each row names, and over the eight
-fixed-seed mismatch samples where the row has them.
+The figures in the table come from one `.ci/run` in a clean clone of commit
+9398a54, that is `signoff run signoff/buslinesink.toml`. The sink array is
+simulated from its extracted layout, and bls_ref, bls_tmux and bls_pixel from
+their schematics with estimated wire loads. Worst is over the corners that
+each row names, and over the eight fixed-seed mismatch samples where the row
+has them.
 
 | row | limit | worst | where |
 |---|---|---|---|
-| column current error after the first round (function_typical, function) | at most 5% | 1.37% typical, 1.88% all corners | slow |
-| corrected column sigma, all eight buses (sigma_corrected) | at most 1.5% | 0.70% | fast, sample 8 |
-| uncorrected over corrected sigma (sigma_ratio) | at least 5 | 5.84 | typical, sample 5 |
-| drift over a 100 us hold at 70 C (hold_drift) | at most 1% | 0.17% | slow, bus 0.3 V |
-| current change, bus 0.3 to 0.8 V (bus_range) | at most 2% | 0.90% | slow |
-| sink current settling in 10 us (settling) | at most 0.5% | 0.017% | typical |
-| test pad against normal mode (test_pad) | at most 1% | 0.091% | slow |
-| start-up time (startup) | at most 50 us | 47.5 us | slow |
-| total supply power (power) | at most 2.5 uW | 2.20 uW (1.42 analog, 0.78 sequencer) | typical |
-| corrected sigma, stretch | at most 0.7% | 0.70%, missed | fast, sample 8 |
-| bus voltage settling in 10 us (own row) | at most 0.5% | 0.0032% | typical |
-| operating point from the zero-current state (own row) | at most 1% | 0.0001% | fast |
-| served-column kick after a slot boundary (own row) | at most 0.1% | 3.4%, missed | slow |
+| column current error after the first round (function_typical, function) | at most 5% | 2.06% typical, 4.29% all corners | fast |
+| corrected column sigma, all eight buses (sigma_corrected) | at most 1.5% | 0.54% (0.46% typical, 0.35% slow) | fast, sample 4 |
+| uncorrected over corrected sigma (sigma_ratio) | at least 5 | 11.8 | typical, sample 6 |
+| drift over a 100 us hold at 70 C (hold_drift) | at most 1% | 0.16% | fast, bus 0.8 V |
+| current change, bus 0.3 to 0.8 V (bus_range) | at most 2% | 1.54% | slow |
+| sink current settling in 10 us (settling) | at most 0.5% | 0.093% | fast |
+| test pad against normal mode (test_pad) | at most 1% | 0.14% | slow |
+| start-up time (startup) | at most 50 us | 24.3 us | fast |
+| total supply power (power) | at most 2.5 uW | 2.26 uW (1.48 analog, 0.78 sequencer) | typical |
+| corrected sigma, stretch | at most 0.7% | 0.54% | fast, sample 4 |
+
+Rows of the project's own, from the same run:
+
+| row | limit | worst | where |
+|---|---|---|---|
+| bus voltage settling in 10 us (bus_settling) | at most 0.5% | 0.0086% | fast |
+| operating point from the zero-current state (startup_operating_point) | at most 1% | 0.00005% | slow |
+| start-up inside the locked row (startup_margin, startup_slow_hot) | at most 40 us | 24.3 us, 20.5 us at slow process and 70 C | fast |
+| start-up aid leak once off (startup_aid_leak) | at most 10 pA | 1.9 pA | fast |
+| mean bypass current against the reference (bypass_level) | at most 5% | 3.9% | fast |
+| ICAL against the reference (calibration_copy) | at most 1% | 0.056% | slow |
+| sink drain voltage in use and in the reference | 80 to 150 mV | 122 to 147 mV | fast, slow |
+| cascode headroom in calibration (calibration_headroom) | at least 148 mV | 162 mV | fast |
+| ICAL change with LINE 0.35 V below VDD (ical_compliance) | at most 0.5% | 0.34% | fast |
+| bls_ref supply current (reference_supply) | at most 350 nA | 341 nA | fast |
+| held noise per refresh, estimate (held_noise) | at most 0.2% | 0.090% | slow |
+| calibration loop phase margin (calibration_phase_margin) | at least 60 deg | 97.8 deg | slow |
+| served-column kick after a slot boundary (refresh_kick) | at most 0.1% | 0.73%, missed | fast |
+| bus range at slow process, 1.08 V and 70 C (bus_range_slow_hot) | at most 2% | 2.01%, missed | crossing |
+| bus range at fast process, 1.08 V and 70 C (bus_range_fast_low) | at most 2% | 3.32%, missed | crossing |
+
+The drawn array has a configuration of its own, and `signoff run
+signoff/bls_sinkarray.toml` passes DRC, LVS, extraction and its row in the same
+CI run: the step that SMP leaves on G when it opens is at most 3.3 uV at
+typical, 7.7 uV at slow and 18.6 uV at fast, against 90 uV. Its area is
+15,311 um2 against the budget of 16,500 um2.
+
+One more draw of eight mismatch samples at typical, with seed 20261225, which
+the locked samples do not use, gave a corrected sigma of 0.12 to 0.26% and a
+ratio of 8.4 to 19.9 (`signoff sim signoff/buslinesink.toml array --corner
+typical --seed 20261225`, commit bcec608, extracted array). The
+shortest benches also ran where the allowed ranges cross, and the document
+"Crossings outside the locked corners" records each command and figure.
 
 The power row adds two parts over the second refresh round. The analog blocks
-run on transistors with the sequencer in d_cosim (analog_uw, schematic). The
-sequencer's own power comes from the kit's typical Liberty in OpenSTA, with the
-switching activity of its gate-level netlist simulated in Icarus over the same
-window (logic_uw). That Liberty figure counts the clock energy of each
-flip-flop about twice and is pessimistic: over the first round it is 0.83 uW
-against 0.49 uW from a transistor-level run of the kit's cell netlists, which
-takes 30 to 50 CPU-minutes and is kept out of CI (see the design note "Power
-bench stopped on the standard-cell sequencer"). The served-column kick is open: every
-served column moves by the same amount for a few microseconds after SMP closes,
-which leaves the spread alone but not the level. The spare column, the
-unit-device mirrors and the start-up margin of the revised architecture, the
-model, the sequencer's own bench and flow, the drawn sink array and the planted
-faults are not built yet. Everything unmet or unbuilt stands in
+run on transistors with the sequencer in d_cosim (analog_uw). The sequencer's
+own power comes from the kit's typical Liberty in OpenSTA, with the switching
+activity of its gate-level netlist simulated in Icarus over the same window
+(logic_uw). That Liberty figure counts the clock energy of each flip-flop about
+twice and is pessimistic: over the first round of the eight-column sequencer
+it was 0.83 uW against 0.49 uW from a transistor-level run of the kit's cell
+netlists, which takes 30 to 50 CPU-minutes and is kept out of CI (see the
+design note "Power bench stopped on the standard-cell sequencer").
+
+Three limits of the design stand out. The column's output resistance is low
+where the sinks run hot: at 70 C a sink at about 130 mV of drain voltage is
+only 4.4 thermal voltages into saturation. This sets the function figure at
+fast (the bus sits near 0.9 V there, and the columns are calibrated with OUT
+at their gate near 0.3 V) and the two bus-range rows at the crossings. The
+sink drain voltage cannot rise at the fast process, where the cascode needs
+its headroom in calibration. The corrected sigma at typical was 0.06 to 0.09%
+over the locked samples before the reference was rebuilt on unit devices
+(`make sim` of commit 35a04ef, extracted array), and is 0.16 to 0.46% now.
+The spread of that output conductance from column to column is the likely
+cause, which no run has separated yet. The served-column kick is open: every
+served column moves by the same amount for a few microseconds after SMP
+closes, which leaves the spread alone but not the level. The model, the
+sequencer's own bench, reset test and flow, two planted faults and the
+datasheet are not built yet. Everything unmet or unbuilt stands in
 signoff/pending with its reason.
+
+## Layout
+
+![bls_sinkarray](doc/bls_sinkarray_layout.png)
+
+bls_sinkarray is drawn by layout/bls_sinkarray.py, KLayout Python on the kit's
+SG13_dev PCells (`make layout`, GDS in build/layout/, never committed). The
+nine capacitors stand in one row in the order 6 4 2 0 S 1 3 5 7, and the
+eighteen sink halves sit in one row at the array centre, mirrored about it,
+with a dummy unit at each end. The picture above is written by
+layout/plot_layout.py (`make doc/bls_sinkarray_layout.png`) from that GDS. The
+floorplan and the DRC failures met while drawing are in the design note
+"Drawing the sink array".
 
 ## Bench run times
 
 User CPU time of one `signoff sim signoff/buslinesink.toml BENCH --corner
-typical --samples 0` for each bench, the benches run one after another on this
-project's 8-core machine. A simulation uses one thread.
+typical --samples 0` for each bench, four benches at a time on this project's
+8-core machine. A simulation uses one thread. With `--corner typical` every
+row of a bench runs at typical, so a bench whose rows name other conditions
+runs once for each. The extracted array made every bench two to three times
+slower than on the schematic.
 
 | bench | runs | CPU time |
 |---|---|---|
-| array | 1 | 102 s |
-| startup | 1 | 34 s |
-| hold | 2 (bus at 0.3 and 0.8 V) | 41 s |
-| busrange | 1 | 13 s |
-| settle | 1 | 19 s |
-| testpad | 1 (two transients inside) | 98 s |
-| power | 1 analog transient, a gate-level Icarus run and OpenSTA | 94 s |
+| array | 1 | 144 s |
+| power | 1 analog transient, a gate-level Icarus run and OpenSTA | 144 s |
+| testpad | 1 (two transients inside) | 164 s |
+| startup | 2 (27 C, and 70 C for startup_slow_hot) | 88 s |
+| hold | 2 (bus at 0.3 and 0.8 V) | 129 s |
+| busrange | 3 (as named, at 70 C and at 1.08 V for the crossing rows) | 134 s |
+| settle | 1 | 61 s |
+| noise | 1 | 32 s |
+| loop | 1 | 6 s |
+| bypass_level | 1 | 4 s |
+| startup_aid | 1 | 2 s |
+| pedestal (signoff/bls_sinkarray.toml) | 1 | 15 s |
 
 The mismatch rows add eight array runs at each corner, so a whole `signoff run`
 makes 27 array runs, and the power bench one more analog run of the same
-length. A whole `.ci/run` in a clean clone took 9 min 47 s of wall time.
+length. A whole `.ci/run` in a clean clone, both configurations with their
+faults, took 16 min 13 s of wall time.
 
 ## Use
 
@@ -108,21 +180,26 @@ make sim     # array bench at the typical corner, figures printed
 make test    # pytest, then signoff run on each configuration in signoff/
 ```
 
-`make all` netlists the schematics, types out the generated files, compiles the
-sequencer for d_cosim and synthesises it onto sg13g2_stdcell. CI runs
-`.ci/run`, which installs what it uses and calls `make test`.
+`make sim` ends with exit 0 once the bench has printed its figures, and lists
+the rows it missed. A bench that fails to run, or a row that cannot be judged,
+fails it. `make all` netlists the schematics, types out the generated files,
+draws the sink array, compiles the sequencer for d_cosim and synthesises it
+onto sg13g2_stdcell. CI runs `.ci/run`, which installs what it uses and calls
+`make test`.
 
 ## Sign-off
 
 The project's sign-off is the `signoff` command installed on the machine, which
 the project needs and does not contain. It runs the benches in benches/ at the
 three corners of signoff/buslinesink.limits.toml (a copy of the locked limits)
-and holds each figure to the specification. Only a last line of SIGNOFF PASS is
+and holds each figure to the specification. signoff/bls_sinkarray.toml judges
+the drawn array alone. Only a last line of SIGNOFF PASS is
 signed off. SIGNOFF OPEN means that everything that failed stands in
 signoff/pending, which lists every row not met and every part not built yet.
 
 ## Tools
 
-ngspice 45 (with d_cosim and Icarus), xschem, Icarus Verilog, Yosys, OpenSTA,
-Tcl and Python 3 with numpy and pytest, on the IHP SG13G2 PDK under $PDK_ROOT. Every
+ngspice 45 (with d_cosim and Icarus), xschem, KLayout, Icarus Verilog, Yosys,
+OpenSTA, Tcl and Python 3 with numpy and pytest, on the IHP SG13G2 PDK under
+$PDK_ROOT. Every
 package named in the specification was served.
