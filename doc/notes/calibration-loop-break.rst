@@ -28,3 +28,8 @@ The unity gain near 65 kHz means a time constant near 2.4 us, so to first
 order the 7 us sampling window leaves about 5% of the error that a column
 brings into its slot. The settling budget of 0.05% then holds only while each
 column enters its slot within about 1% of its held value.
+
+These figures come from signoff sim runs of the schematic column, before the
+array was drawn and the reference rebuilt on unit devices. The signoff run in
+CI of commit 9398a54, with the extracted array, gives a phase margin of 97.8
+to 98.3 degrees over the three corners.

@@ -34,3 +34,8 @@ The kit's devices do make noise in .noise. On 2.2 pF a kit NMOS switch gives
 1.014 to 1.017 times the kT/C of an ideal resistor, and an rppd resistor gives
 1.000. The deck prints an error line, which voids the run, if either moves by
 more than 10%.
+
+The figures above come from signoff sim runs of the schematic column, before
+the array was drawn and the reference rebuilt on unit devices. The signoff run
+in CI of commit 9398a54, with the extracted array, gives 0.083 to 0.090% rms
+per refresh over the three corners, with gm/ID between 7.1 and 10.5 /V.
