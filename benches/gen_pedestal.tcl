@@ -76,7 +76,9 @@ for {set k 0} {$k < $columns} {incr k} {
     puts $out "let step$k = 1e6 * (after$k - before$k)"
 }
 puts $out "compose steps values [join $steps]"
-puts $out "echo G steps in uV, columns 0 to 7 and the spare: \$&step0 \$&step1 \$&step2 \$&step3 \$&step4 \$&step5 \$&step6 \$&step7 \$&step8"
+set values {}
+foreach step $steps { lappend values "\$&$step" }
+puts $out "echo G steps in uV, columns 0 to 7 and the spare: [join $values]"
 puts $out "let pedestal_uv = vecmax(abs(steps))"
 puts $out "print pedestal_uv"
 puts $out ".endc"

@@ -152,6 +152,7 @@ load cline $lines [row 2] LINE 30f "wire load on line"
 text [expr {$lines - 60}] [expr {[row 3] + 40}] 0.25 "the caps override format so their lines carry no m="
 
 # line switches
+title $lines "line switches"
 mos n cn $lines [row 1] LINE CALEN ICAL VSS 0.5u 0.13u "line to ical, on with calen"
 mos p cp $lines [row 0] LINE calenb ICAL VDD 0.5u 0.13u "line to ical, on with calen"
 mos n pn [expr {$lines + 320}] [row 1] LINE PADEN PAD VSS 0.5u 0.13u "line to pad, on with paden"
