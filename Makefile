@@ -10,13 +10,15 @@ CONFIGS := $(wildcard signoff/*.toml)
 LOCKED := $(wildcard signoff/*.limits.toml)
 RUNS := $(filter-out $(LOCKED),$(CONFIGS))
 
-.PHONY: all sim test pytest signoff clean
+.PHONY: all sim test pytest signoff clean plots
 
 all: $(NETLISTS) $(GENERATED) build/rtl/bls_sequencer_vvp.inc build/syn/bls_sequencer.spice layout
 
 include xschem/rules.mk
 include syn/rules.mk
 include layout/rules.mk
+include model/rules.mk
+include flow/rules.mk
 
 spice/bls_sinkarray.spice: spice/gen_sinkarray.tcl
 	tclsh $<
@@ -41,6 +43,10 @@ sim: all
 
 pytest:
 	python3 -m pytest -q tests
+
+# datasheet plots from the last whole sign-off run
+plots:
+	python3 doc/plots.py build/signoff/buslinesink/spec
 
 signoff: all
 	@status=0; for config in $(RUNS); do \

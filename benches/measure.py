@@ -350,6 +350,18 @@ def measure_array(args):
                 step = max(step, float(np.max(np.abs(np.interp(after, time, buses[bus]) - before))))
         figures["handover_step_mv"] = step * 1e3
 
+    # bus currents and levels at the middle of each slot, for the model bench
+    if args.table is not None:
+        if buses is None:
+            raise MeasureError("--table needs the v(busK) vectors")
+        levels = np.array([np.interp(mids, time, bus) for bus in buses])
+        with open(args.table, "w") as table:
+            table.write("# slot bus time_s current_a vbus_v\n")
+            for slot, mid in enumerate(mids):
+                for bus in range(BUSES):
+                    table.write(f"{slot} {bus} {float(mid)!r} {float(at_mids[bus, slot])!r} "
+                                f"{float(levels[bus, slot])!r}\n")
+
     return figures
 
 
@@ -404,6 +416,7 @@ def parse_arguments(argv):
     array.add_argument("--bypass-at", type=float, help="instant of the uncorrected spread, s")
     array.add_argument("--round", type=round_number, default=2, help="refresh round judged")
     array.add_argument("--bus", action="store_true", help="require the v(busK) vectors")
+    array.add_argument("--table", help="write the bus currents and levels at each slot middle here")
     array.set_defaults(measure=measure_array)
 
     hold = benches.add_parser("hold", help="drift of one held current")

@@ -1,5 +1,7 @@
+set project_root [file dirname [file dirname [file normalize [info script]]]]
+
 proc fail {message} {
-    puts stderr "power: $message"
+    puts stderr "[file rootname [file tail $::argv0]]: $message"
     exit 1
 }
 
@@ -53,7 +55,7 @@ proc inline {path {skip {}}} {
                 && [string tolower $name] in $skip} {
             set dropping 1
         } elseif {[regexp -nocase {^\.include\s+(\S+)} $line -> name]} {
-            set name [string trim $name {"'}]
+            set name [string map [list {$ROOT} $::project_root] [string trim $name {"'}]]
             if {[file pathtype $name] ne "absolute"} {
                 set name [file join [file dirname $path] $name]
             }

@@ -34,8 +34,9 @@ named as such, and stands in the pending list of the sign-off.
      - blocks a row
      - Asynchronous assertion, synchronous release, outputs at their reset
        values without a clock.
-     - array bench starts in reset; the Icarus reset test (seq_reset) is not
-       built yet
+     - array bench starts in reset; seq_reset drops RST_N with CLK held low
+       and counts unknown outputs 1 ns later, on the gate-level netlist and on
+       the RTL without its simulation-only delay
    * - R3
      - A BYP edge inside a slot joined VB to G, OUT, LINE and ICAL, or left a
        column off its bus for the whole bypass; a BYP fall in mid-slot counted
@@ -43,7 +44,9 @@ named as such, and stands in the pending list of the sign-off.
      - wrong measurement
      - BYP and TEST act only at slot boundaries, refresh restarts at column 0,
        READY returns after nine complete slots (eight columns and the spare).
-     - seq_bench sweeping BYP and TEST edges over all ten cycles, not built yet
+     - seq_bench places BYP and TEST edges in each of the ten cycles and
+       checks the slot order, the SMP and LSEL windows and BYPC; the planted
+       fault ready_kept_in_test
    * - R4
      - TEST froze every offset with READY high. A 1 ms dwell at 70 C droops a
        gate by about 4 mV, so corrected pad readings leave the 1% band while a
@@ -52,7 +55,9 @@ named as such, and stands in the pending list of the sign-off.
      - READY drops in TEST and every column is refreshed on exit; the pad is
        read in bypass and in corrected mode.
      - testpad bench, bypass and corrected mode, each pad reading 3 us after
-       its normal reading; the READY check in seq_bench is not built yet
+       its normal reading; seq_bench checks that READY drops in TEST and
+       bypass and returns after nine refresh slots; the model's hold record
+       gives the corrected-mode dwell
    * - R5
      - Signed error figures fail a lone maximum by their sign (pad minus
        normal is negative everywhere, hold drift changes sign with the bus).
@@ -72,8 +77,10 @@ named as such, and stands in the pending list of the sign-off.
      - The model had no term for the bus level, which adds about 0.8 pp at
        250 MOhm between calibration (OUT at VG) and use.
      - blocks a row
-     - The model carries an R_out term from the busrange block run.
-     - the model and its bench are not built yet
+     - The model carries an R_out term, fitted in its block run from the
+       column current at two bus levels.
+     - model bench, agree_pp at the bench's own bus levels (0.70 V against a
+       calibration level of 0.36 V at typical)
    * - R8
      - Each refresh kicked VB and so every served column, and the VB pole
        slowed calibration settling.

@@ -48,11 +48,11 @@ yosys tee -o $build/$top.stat stat -liberty $liberty
 # verilog netlist
 yosys write_verilog -noattr -noexpr $build/$top.v
 
-# spice port names
+# spice port names, eight columns and the spare
 set inputs {clk rst_n test byp csel0 csel1 csel2}
 set outputs {}
 foreach group {smp bypc lsel} {
-    for {set k 0} {$k < 8} {incr k} {
+    for {set k 0} {$k < 9} {incr k} {
         lappend outputs $group$k
     }
 }

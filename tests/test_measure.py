@@ -165,6 +165,24 @@ def test_spread_recovered(tmp_path, binary):
     assert values["handover_step_mv"] == pytest.approx(0.0, abs=1e-9)
 
 
+def test_table_of_slot_middles(tmp_path):
+    raw = spread_case(tmp_path / "spread.raw")
+    table = tmp_path / "table.txt"
+    figures(run("array", raw, "--table", table))
+
+    rows = [line.split() for line in table.read_text().splitlines() if not line.startswith("#")]
+    assert len(rows) == SLOTS * BUSES
+    for slot, bus, instant, current, level in rows:
+        slot, bus = int(slot), int(bus)
+        assert float(instant) == pytest.approx(rise_time(2, slot) + SLOT / 2, abs=1e-12)
+        assert float(current) == pytest.approx(REF * (1 + CORRECTED[bus] / 100), rel=1e-9)
+        assert float(level) == pytest.approx(0.5, abs=1e-9)
+
+
+def test_table_needs_bus_levels(tmp_path):
+    failed(run("array", flat_case(tmp_path / "flat.raw"), "--table", tmp_path / "table.txt"))
+
+
 def test_spread_of_first_round(tmp_path):
     raw = spread_case(tmp_path / "spread.raw")
     values = figures(run("array", raw, "--bypass-at", 2e-6, "--round", 1))

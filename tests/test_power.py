@@ -54,7 +54,7 @@ def value(folder, script):
 def failed(folder, script):
     result = call(folder, script)
     assert result.returncode != 0
-    assert result.stderr.startswith("power: ")
+    assert result.stderr.startswith("call: ")
     return result.stderr
 
 

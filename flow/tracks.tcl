@@ -1,0 +1,16 @@
+# routing tracks on the cells' own grid
+# the platform's tracks miss the pin grid of sg13g2_stdcell, so Metal1 to
+# Metal5 take the site width across and a ninth of the row height upright,
+# counted from the first row
+set row [lindex [[ord::get_db_block] getRows] 0]
+lassign [$row getOrigin] row_x row_y
+set x_pitch [ord::microns_to_dbu 0.48]
+set y_pitch [ord::microns_to_dbu 0.42]
+set x_offset [ord::dbu_to_microns [expr {$row_x % $x_pitch}]]
+set y_offset [ord::dbu_to_microns [expr {$row_y % $y_pitch}]]
+
+foreach layer {Metal1 Metal2 Metal3 Metal4 Metal5} {
+    make_tracks $layer -x_offset $x_offset -x_pitch 0.48 -y_offset $y_offset -y_pitch 0.42
+}
+make_tracks TopMetal1 -x_offset 1.46 -x_pitch 2.28 -y_offset 1.46 -y_pitch 2.28
+make_tracks TopMetal2 -x_offset 2.0 -x_pitch 4.0 -y_offset 2.0 -y_pitch 4.0
