@@ -429,16 +429,20 @@ def parse_arguments(argv):
     return parser.parse_args(argv)
 
 
-def main(argv=None):
-    args = parse_arguments(argv)
+def report(prefix, measure, args):
     try:
-        figures = args.measure(args)
+        figures = measure(args)
     except MeasureError as error:
-        print(f"measure.py {args.bench}: error: {error}", file=sys.stderr)
+        print(f"{prefix}: error: {error}", file=sys.stderr)
         return 1
     for name, value in figures.items():
         print(f"{name} = {float(value)!r}")
     return 0
+
+
+def main(argv=None):
+    args = parse_arguments(argv)
+    return report(f"measure.py {args.bench}", args.measure, args)
 
 
 if __name__ == "__main__":

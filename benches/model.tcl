@@ -1,7 +1,7 @@
 # command of bench model
 
 set root [file dirname [file dirname [file normalize [info script]]]]
-source $root/benches/power_figures.tcl
+source $root/benches/command.tcl
 
 set dir [need SIGNOFF_DIR]
 set header [need SIGNOFF_HEADER]
@@ -13,15 +13,7 @@ foreach path [list $header $netlist $root/build/rtl/bls_sequencer_vvp.inc] {
     }
 }
 
-set pdk_root /opt/pdk
-if {[info exists ::env(PDK_ROOT)]} {
-    set pdk_root $::env(PDK_ROOT)
-}
-set init "set num_threads=1\nset ng_nomodcheck\n"
-foreach model {psp103 psp103_nqs r3_cmc mosvar} {
-    append init "osdi $pdk_root/ihp-sg13g2/libs.tech/ngspice/osdi/$model.osdi\n"
-}
-write_text $dir/.spiceinit $init
+write_spiceinit $dir
 
 # a bench deck on the sign-off header and netlist, title line first
 proc deck {source name} {

@@ -8,7 +8,7 @@ import sys
 
 import numpy as np
 
-from measure import MeasureError, column_vectors, inside, read_raw, time_base
+from measure import MeasureError, column_vectors, inside, read_raw, report, time_base
 
 COLUMNS = 9
 BUSES = 8
@@ -240,14 +240,7 @@ def parse_arguments(argv):
 
 def main(argv=None):
     args = parse_arguments(argv)
-    try:
-        figures = args.run(args)
-    except MeasureError as error:
-        print(f"model_fit.py {args.step}: error: {error}", file=sys.stderr)
-        return 1
-    for name, value in figures.items():
-        print(f"{name} = {float(value)!r}")
-    return 0
+    return report(f"model_fit.py {args.step}", args.run, args)
 
 
 if __name__ == "__main__":

@@ -1,7 +1,7 @@
 # command of bench power
 
 set root [file dirname [file dirname [file normalize [info script]]]]
-source $root/benches/power_figures.tcl
+source $root/benches/command.tcl
 
 set dir [need SIGNOFF_DIR]
 set header [need SIGNOFF_HEADER]
@@ -12,12 +12,7 @@ if {[need SIGNOFF_PROCESS] ne "tt" || [need SIGNOFF_VDD] != 1.2} {
     fail "the kit's typical Liberty (tt, 1.2 V) does not describe corner [need SIGNOFF_CORNER]"
 }
 
-set pdk_root /opt/pdk
-if {[info exists ::env(PDK_ROOT)]} {
-    set pdk_root $::env(PDK_ROOT)
-}
-set kit $pdk_root/ihp-sg13g2
-set cells $kit/libs.ref/sg13g2_stdcell
+set cells [kit_root]/libs.ref/sg13g2_stdcell
 set sequencer $root/build/syn/bls_sequencer.v
 foreach path [list $header $netlist $sequencer] {
     if {![file exists $path]} {
@@ -26,11 +21,7 @@ foreach path [list $header $netlist $sequencer] {
 }
 
 # analog blocks on transistors, sequencer through d_cosim
-set init "set num_threads=1\nset ng_nomodcheck\n"
-foreach model {psp103 psp103_nqs r3_cmc mosvar} {
-    append init "osdi $kit/libs.tech/ngspice/osdi/$model.osdi\n"
-}
-write_text $dir/.spiceinit $init
+write_spiceinit $dir
 
 set fixture [local_cosim [inline $root/benches/array_fixture.inc [subcircuits $netlist]] $dir]
 write_text $dir/analog.sp [string map [list HEADER $header NETLIST $netlist FIXTURE $fixture] {buslinesink analog supply power over the second refresh round

@@ -2,30 +2,9 @@
 
 set root [file dirname [file dirname [file normalize [info script]]]]
 
-proc fail {message} {
-    puts stderr "seq_bench: $message"
-    exit 1
-}
+source $root/benches/command.tcl
 
-proc run {log args} {
-    if {[catch {exec {*}$args >& $log}]} {
-        fail "[file tail [lindex $args 0]] failed, see $log"
-    }
-}
-
-proc read_text {path} {
-    if {[catch {open $path r} channel]} {
-        fail "cannot read $path"
-    }
-    set text [read $channel]
-    close $channel
-    return $text
-}
-
-if {![info exists ::env(SIGNOFF_DIR)] || $::env(SIGNOFF_DIR) eq ""} {
-    fail "SIGNOFF_DIR is not set"
-}
-set dir $::env(SIGNOFF_DIR)
+set dir [need SIGNOFF_DIR]
 
 set sources [list $root/benches/seq_bench.sv $root/model/buslinesink_model.sv $root/rtl/bls_sequencer.sv]
 set params $root/model/typical.params

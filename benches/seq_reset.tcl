@@ -2,25 +2,7 @@
 
 set root [file dirname [file dirname [file normalize [info script]]]]
 
-proc fail {message} {
-    puts stderr "seq_reset: $message"
-    exit 1
-}
-
-proc run {log args} {
-    if {[catch {exec {*}$args >& $log}]} {
-        fail "[file tail [lindex $args 0]] failed, see $log"
-    }
-}
-
-proc read_text {path} {
-    if {[catch {open $path r} channel]} {
-        fail "cannot read $path"
-    }
-    set text [read $channel]
-    close $channel
-    return $text
-}
+source $root/benches/command.tcl
 
 # one run of the reset test, with both starting levels of RST_N
 proc unknown_outputs {dir name sources defines} {
@@ -40,16 +22,9 @@ proc unknown_outputs {dir name sources defines} {
     return [lindex $figures 1]
 }
 
-if {![info exists ::env(SIGNOFF_DIR)] || $::env(SIGNOFF_DIR) eq ""} {
-    fail "SIGNOFF_DIR is not set"
-}
-set dir $::env(SIGNOFF_DIR)
+set dir [need SIGNOFF_DIR]
 
-set pdk_root /opt/pdk
-if {[info exists ::env(PDK_ROOT)]} {
-    set pdk_root $::env(PDK_ROOT)
-}
-set cells $pdk_root/ihp-sg13g2/libs.ref/sg13g2_stdcell/verilog
+set cells [kit_root]/libs.ref/sg13g2_stdcell/verilog
 set bench $root/benches/seq_reset.sv
 set netlist $root/build/syn/bls_sequencer.v
 set rtl $root/rtl/bls_sequencer.sv

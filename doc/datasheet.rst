@@ -169,15 +169,16 @@ Operating modes
        PADEN is high and no column is on LINE.
 
 A held offset droops once the refresh stops. At typical the model of the
-array puts the mean bus current 1.46% lower after 1 ms of test mode (`make
+array puts the mean bus current 1.27% lower after 1 ms of test mode (`make
 model-hold`, below). The droop of a gate is faster at 70 C, so a
 corrected-mode pad reading should be taken within 100 us of entering test
-mode, where the hold row bounds the drift at 1%.
+mode, where the hold row keeps the drift under 1% (0.16% at worst, fast and
+70 C).
 
 Results
 -------
 
-The figures come from the CI run of commit CIRUN (`.ci/run` in a clean clone,
+The figures come from the CI run of commit 97af5b7 (`.ci/run` in a clean clone,
 `signoff run signoff/buslinesink.toml`). The sink array is simulated from its
 extracted layout, and bls_ref, bls_tmux and bls_pixel from their schematics
 with estimated wire loads, so each figure below is labelled extracted array.
@@ -185,7 +186,112 @@ Figures labelled model come from the real-number model with its parameters
 fitted in the same run. Worst is over the corners that each row names, and
 over the eight fixed-seed mismatch samples where the row has them.
 
-RESULTS_TABLE
+.. list-table::
+   :header-rows: 1
+   :widths: 34 16 13 13 13 11
+
+   * - Figure (row)
+     - Limit
+     - typical
+     - slow
+     - fast
+     - Source
+   * - Column current error after the first round (function)
+     - at most 5%
+     - 2.06%
+     - 0.30%
+     - 4.29%
+     - extracted array
+   * - Corrected sigma, eight samples (sigma_corrected)
+     - at most 1.5%, stretch 0.7%
+     - 0.16 to 0.46%
+     - 0.10 to 0.35%
+     - 0.20 to 0.54%
+     - extracted array
+   * - Bypass sigma, eight samples
+     - 
+     - 1.95 to 5.68%
+     - 2.43 to 6.67%
+     - 1.58 to 4.86%
+     - extracted array
+   * - Bypass over corrected sigma (sigma_ratio)
+     - at least 5
+     - 11.8 to 26.4
+     - 
+     - 
+     - extracted array
+   * - Mean bypass current against IREF (bypass_level)
+     - at most 5%
+     - 1.71%
+     - 0.05%
+     - 3.93%
+     - extracted array
+   * - Drift over a 100 us hold at 70 C, bus at 0.3 and 0.8 V (hold_drift)
+     - at most 1%
+     - 
+     - 0.06%
+     - 0.16%
+     - extracted array
+   * - Current change, bus 0.3 to 0.8 V (bus_range)
+     - at most 2%
+     - 
+     - 1.54%
+     - 
+     - extracted array
+   * - Sink current settling in 10 us (settling)
+     - at most 0.5%
+     - 0.050%
+     - 0.023%
+     - 0.093%
+     - extracted array
+   * - Test pad against normal mode (test_pad)
+     - at most 1%
+     - 0.066%
+     - 0.14%
+     - 0.12%
+     - extracted array
+   * - Start-up time (startup)
+     - at most 50 us
+     - 15.2 us
+     - 15.9 us
+     - 24.3 us
+     - extracted array
+   * - Total supply power (power)
+     - at most 2.5 uW
+     - 2.26 uW
+     - 
+     - 
+     - extracted array and Liberty
+   * - Held noise per refresh, estimate (held_noise)
+     - at most 0.2%
+     - 0.086%
+     - 0.090%
+     - 0.083%
+     - extracted array, .noise
+   * - Calibration loop phase margin
+     - at least 60 deg
+     - 98.1 deg
+     - 97.8 deg
+     - 98.3 deg
+     - extracted array
+   * - Served-column kick after a slot boundary (refresh_kick)
+     - at most 0.1%, missed
+     - 0.63%
+     - 0.46%
+     - 0.73%
+     - extracted array
+   * - Model against transistors (model_agreement)
+     - at most 0.3 pp
+     - 0.095 pp
+     - 
+     - 
+     - model and extracted array
+   * - Sigma at 300 nA without recalibration, eight samples
+     - stretch, at most 5%
+     - 0.32 to 1.01%
+     - 
+     - 
+     - model
 
 Sigma is the sample standard deviation of the eight bus currents at one
 instant, whichever column or the spare serves each bus, as a share of the
@@ -197,12 +303,20 @@ way before the first refresh.
 
 .. image:: plot_bus_currents.png
 
-The bus currents above are those of the typical run over the second round,
-each averaged over 100 ns, with readings next to a bus's own handover left
-out. Every bus sits 1.7 to 2.6% above the reference at typical. That offset
-is common to the columns and comes from the output resistance: a column is
-calibrated with its drain at its gate level (0.36 V at typical) and serves a
-bus at the pixel's reset level (0.70 V).
+.. image:: plot_hold_droop.png
+
+.. image:: plot_bus_range.png
+
+The plots are written by doc/plots.py (`make plots`) from the run folders of
+the same CI run. The bus currents are those of the typical run over the
+second round, each averaged over 100 ns, with readings next to a bus's own
+handover left out. Every bus sits 1.7 to 2.6% above the reference at typical.
+That offset is common to the columns and comes from the output resistance: a
+column is calibrated with its drain at its gate level (0.36 V at typical) and
+serves a bus at the pixel's reset level (0.69 V). The hold plot follows one
+corrected column through 100 us without refresh at 70 C, and the bus-range
+plot gives the column current at three bus levels at the slow corner and at
+the two crossings that run hot.
 
 Sampled noise
 ~~~~~~~~~~~~~
@@ -217,12 +331,33 @@ each column draws its own noise at each refresh.
 Inversion level of the sink
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~
 
-The gmid bench takes the sink pair (two 0.2u/4u units in series) at 0.3 V of
-drain voltage and reads gm/ID from a DC sweep of its gate. The slope factor
+The gmid bench (benches/gmid.sp, `signoff sim signoff/buslinesink.toml gmid`
+of commit 97af5b7, which sign-off's run leaves out because no row uses it) takes the sink pair (two
+0.2u/4u units in series) at 0.3 V of drain voltage and reads gm/ID from a DC
+sweep of its gate. The slope factor
 comes from gm/ID at 1 nA, and the inversion coefficient IC at 100 nA from the
 EKV form gm n UT / ID = 2 / (1 + sqrt(1 + 4 IC)).
 
-GMID_TABLE
+.. list-table::
+   :header-rows: 1
+   :widths: 25 25 25 25
+
+   * - Corner
+     - gm/ID at 100 nA
+     - Slope factor n
+     - IC at 100 nA
+   * - typical
+     - 11.3 /V
+     - 1.25
+     - 4.8
+   * - slow
+     - 11.9 /V
+     - 1.25
+     - 5.3
+   * - fast
+     - 10.1 /V
+     - 1.25
+     - 4.4
 
 IC of 4 to 5 puts the sink in moderate inversion, not weak inversion. The gain
 in matching from the long, narrow units outweighs the gm/ID lost, and the
@@ -238,20 +373,34 @@ same amount. The served-column excursion in the 2 us after a slot boundary is
 project's own row, which stays open (signoff/pending). The step leaves the
 spread alone. A readout that samples the buses from 3.7 to 6.9 us after a slot
 boundary (cycles 4 to 6) sees every served current within 0.1% of its value at
-the middle of the slot at every corner, read from the array runs of the same CI
-run (extracted array).
+the middle of the slot at every corner. The window is printed by doc/plots.py
+from the array runs of the same CI run (3.35 to 7.60 us at typical, 2.00 to
+7.95 us at slow, 3.75 to 6.85 us at fast, extracted array).
 
 Power and area
 ~~~~~~~~~~~~~~
 
-The total supply power at typical is POWER_TOTAL uW: POWER_ANALOG uW for the
-analog blocks on transistors over the second round, with the sequencer in
-d_cosim, and POWER_LOGIC uW for the sequencer from the kit's typical Liberty
+The total supply power at typical is 2.26 uW: 1.48 uW for the analog blocks
+on transistors over the second round, with the sequencer in d_cosim, and
+0.78 uW for the sequencer from the kit's typical Liberty
 with the switching activity of its gate-level netlist. The Liberty figure is
 pessimistic against a transistor-level run of the kit cells (0.49 uW against
 0.83 uW for the first round of an earlier eight-column sequencer).
 
-AREA_TEXT
+The drawn array, bls_sinkarray, covers 15,311 um2 (363.0 by 42.2 um), the
+area figure of sign-off's run of signoff/bls_sinkarray.toml, against a budget
+of 16,500 um2.
+
+.. image:: bls_sinkarray_layout.png
+
+The rest of the IP is not drawn, so its area is an estimate from the devices.
+bls_ref takes about 7,000 um2 (2,850 um2 of MIM for VB, VCAS and the start-up
+aid, 1,900 um2 of transistors, and half as much again for wiring), and
+bls_tmux about 3,000 um2 as a strip of nine slices along the array. The
+sequencer's routed core from the flow is 111.8 by 109.6 um (12,250 um2 at 35%
+utilisation, 4,407 um2 of cells). The whole IP is therefore about 37,600 um2,
+or 0.038 mm2, of which the sequencer's core could lose half at a denser
+placement.
 
 Model
 -----
@@ -274,20 +423,52 @@ drawn array with bls_ref and bls_tmux: the output resistance from two bus
 levels in bypass, n from a 5% reference step in bypass, the pedestal p and the
 droop d from the held currents after a second refresh round, alpha from a step
 of the reference to 300 nA with every column held, and I_cal and V_cal from
-the calibration slots. It then runs the whole circuit once on transistors and
-the model on the same slot timing and bus levels, and compares the two at the
-middle of every slot of the second round.
+the calibration slots. It then runs the whole circuit once on transistors for
+three rounds and the model on the same slot timing and bus levels, and
+compares the two at the middle of every slot of the third round.
 
-MODEL_TABLE
+Parameters fitted at typical without mismatch, and the comparison (model
+bench in the same CI run, extracted array):
+
+.. list-table::
+   :header-rows: 1
+   :widths: 50 50
+
+   * - Parameter or figure
+     - Value
+   * - slope factor n, columns and spare
+     - 4.03 to 4.04 (against VB, cascoded column in bypass)
+   * - coupling ratio alpha
+     - 0.873 to 0.879
+   * - pedestal p
+     - 10 to 233 uV
+   * - droop rate d
+     - -0.92 to -1.36 uV/us
+   * - output resistance R_out at 100 nA
+     - 166 to 197 MOhm
+   * - bypass mirror ratio
+     - 0.9987
+   * - I_cal against IREF
+     - 0.9996
+   * - V_cal
+     - 362 mV
+   * - slope of VB against ln(IREF), as n_ref
+     - 4.80
+   * - agree_pp, worst column, model against transistors
+     - 0.095 pp (limit 0.3 pp)
+   * - sigma at 300 nA without recalibration (sigma_300n_pct)
+     - 0.23% without mismatch, 0.32 to 1.01% over eight samples (stretch limit 5%)
 
 .. image:: plot_model_agreement.png
 
-With mismatch the agreement is looser. Over the eight fixed-seed samples at
-typical the worst per-column gap is MODEL_SAMPLE_AGREE pp. Most of the gap sits
-in the first slots of the second round, where most columns still carry the
-correction of their first refresh, made while later columns were in bypass,
-and the model carries one pedestal per column from a second-round refresh.
-The row holds the model to the transistors at typical without mismatch.
+The comparison is made in the third round, where every column carries a
+correction made with the others held, as in the block run. In the second
+round most columns still carry their first correction, made while later
+columns were in bypass, and with mismatch those corrections differ from the
+settled ones by up to 0.8 pp (design note "First-round corrections in the
+judged round"). Over the eight fixed-seed samples at typical the worst gap in
+the third round is 0.10 to 0.34 pp. The row holds the model to the
+transistors at typical without mismatch.
 
 Records on the model
 ~~~~~~~~~~~~~~~~~~~~
@@ -298,14 +479,48 @@ at 0.6 V. `make model-sweep` steps the reference from a refresh at 100 nA to
 each level, and reads the buses at once and after two rounds. `make
 model-hold` holds every column in test mode for 10 ms, then leaves test mode.
 
-SWEEP_TABLE
+.. list-table::
+   :header-rows: 1
+   :widths: 20 20 20 20 20
+
+   * - IREF
+     - Mean error, unrefreshed
+     - Sigma, unrefreshed
+     - Mean error, refreshed
+     - Sigma, refreshed
+   * - 30 nA
+     - -3.76%
+     - 0.296%
+     - +1.39%
+     - 0.046%
+   * - 50 nA
+     - -1.61%
+     - 0.191%
+     - +1.39%
+     - 0.046%
+   * - 100 nA
+     - +1.39%
+     - 0.046%
+     - +1.39%
+     - 0.046%
+   * - 200 nA
+     - +4.48%
+     - 0.126%
+     - +1.39%
+     - 0.046%
+   * - 300 nA
+     - +6.33%
+     - 0.223%
+     - +1.39%
+     - 0.046%
 
 Without a refresh the spread grows as the reference moves from 100 nA, and
 the mean follows the ratio of the reference's slope to the coupled gate step
-(alpha n_ref / n, 1.04 at typical). After a refresh every level is corrected
+(alpha n_ref / n, 1.04 at typical). The unrefreshed spread at 100 nA is the
+droop by age over a round. After a refresh every level is corrected
 again, since the model keeps p and d in volts and scales R_out with the
-current. In the hold record the mean bus current falls by 1.46% per ms at
-typical and the spread grows to 0.71% after 10 ms. A full round after leaving
+current. In the hold record the mean bus current falls by 1.27% in the first ms at
+typical, by 12.0% over 10 ms, and the spread grows to 0.36%. A full round after leaving
 test mode restores the corrected currents.
 
 Verification of the sequencer
@@ -322,7 +537,35 @@ on the RTL without its simulation-only reset delay. The flow takes the
 sequencer through the kit's OpenROAD flow on sg13g2_stdcell at its slow and
 fast Liberty with a 5% derate.
 
-FLOW_TABLE
+.. list-table::
+   :header-rows: 1
+   :widths: 50 25 25
+
+   * - Figure (row)
+     - Limit
+     - Value
+   * - failed checks of seq_bench (sequencer_bench)
+     - 0
+     - 0
+   * - unknown outputs after reset (sequencer_reset)
+     - 0
+     - 0
+   * - worst setup slack, slow and fast (flow_setup)
+     - at least 0 ns
+     - 9.65 ns (slow)
+   * - worst hold slack, slow and fast (flow_hold)
+     - at least 0 ns
+     - 0.076 ns (fast)
+   * - derate applied in the flow's timing (flow_derate)
+     - at least 5%
+     - 5.00%
+   * - routing violations (flow_violations)
+     - 0
+     - 0
+
+The worst setup slack is the 10 ns bound on the asynchronous reset input, and
+register paths have about 900 ns of slack. The design note "Sequencer through
+the OpenROAD flow" gives the constraints.
 
 Planted faults
 --------------

@@ -79,7 +79,7 @@ named as such, and stands in the pending list of the sign-off.
      - blocks a row
      - The model carries an R_out term, fitted in its block run from the
        column current at two bus levels.
-     - model bench, agree_pp at the bench's own bus levels (0.70 V against a
+     - model bench, agree_pp at the bench's own bus levels (0.69 V against a
        calibration level of 0.36 V at typical)
    * - R8
      - Each refresh kicked VB and so every served column, and the VB pole

@@ -13,9 +13,9 @@ import numpy as np
 ROOT = Path(__file__).resolve().parents[1]
 sys.path.insert(0, str(ROOT / "benches"))
 
-from measure import (BUSES, HANDOVER_SETTLE, READOUT_AVERAGE, SLOTS, MeasureError,  # noqa: E402
-                     column_vectors, falling_edges, find_slots, inside, read_raw, rising_edges,
-                     running_average, time_base)
+from measure import (BUSES, HANDOVER_SETTLE, READOUT_AVERAGE, SLOT, SLOTS,  # noqa: E402
+                     MeasureError, column_vectors, falling_edges, find_slots, inside,
+                     judged_instants, read_raw, rising_edges, running_average, time_base)
 from model_fit import read_table  # noqa: E402
 
 import matplotlib  # noqa: E402
@@ -38,6 +38,8 @@ BUS_LEVELS = {"i_low": 0.3, "i_mid": 0.55, "i_high": 0.8}
 SIZE = (6.4, 4.0)
 DPI = 100
 GRAY = "0.55"
+QUIET_BAND = 0.1e-2
+QUIET_STEP = 50e-9
 
 
 def fail(message):
@@ -380,6 +382,45 @@ def plot_model_agreement(model, out):
                 "against the real-number model)")
 
 
+# quiet window after a slot boundary
+
+def quiet_window(folder):
+    # offsets from a slot boundary at which every served bus current, averaged over
+    # the readout's 100 ns, stays within 0.1% of the reference of its value at the
+    # middle of the slot; readings next to a bus's own handover are left out, as in
+    # the excursion figure of the array bench
+    plot = read_raw(need(folder / "array.raw"))
+    time = time_base(plot)
+    currents = column_vectors(plot, "i(vbus{})", "bus currents", BUSES)
+    lsel = column_vectors(plot, "v(lsel{})", "LSEL vectors", SLOTS)
+    rises, _ = find_slots(time, lsel, ROUND)
+    mids = rises + SLOT / 2
+    offsets = (np.arange(int(round(SLOT / QUIET_STEP))) + 0.5) * QUIET_STEP
+    handovers = [np.concatenate((rising_edges(time, lsel[bus]), falling_edges(time, lsel[bus])))
+                 for bus in range(BUSES)]
+    loud = np.zeros(len(offsets), dtype=bool)
+    for rise, mid in zip(rises, mids):
+        instants = np.array([inside(time, rise + offset, "quiet window") for offset in offsets])
+        for bus in range(BUSES):
+            judged = np.isin(instants, judged_instants(instants, handovers[bus]))
+            level = np.interp(mid, time, currents[bus])
+            trace = running_average(time, currents[bus], instants)
+            loud |= judged & (np.abs(trace - level) > QUIET_BAND * REF)
+
+    # the longest run of quiet offsets
+    best, start = (0, 0), None
+    for index, noisy in enumerate(np.append(loud, True)):
+        if not noisy and start is None:
+            start = index
+        elif noisy and start is not None:
+            if index - start > best[1] - best[0]:
+                best = (start, index)
+            start = None
+    if best[1] == best[0]:
+        fail(f"{folder}: no offset in a slot is quiet")
+    return offsets[best[0]] - QUIET_STEP / 2, offsets[best[1] - 1] + QUIET_STEP / 2
+
+
 def parse_arguments(argv):
     parser = argparse.ArgumentParser(prog="plots.py", description=__doc__)
     parser.add_argument("spec", type=Path, help="spec folder of a signoff run")
@@ -405,11 +446,17 @@ def main(argv=None):
             plot_bus_range(spec, args.out, corners),
             plot_model_agreement(model, args.out),
         ]
+        windows = {name: quiet_window(spec / "array" / name) for name in corners}
     except MeasureError as error:
         print(f"plots.py: error: {error}", file=sys.stderr)
         return 1
     for path in written:
         print(f"{path} {path.stat().st_size} bytes")
+    for name, (begin, end) in windows.items():
+        print(f"quiet window {name}: {begin * 1e6:.2f} to {end * 1e6:.2f} us after a slot boundary")
+    begin = max(window[0] for window in windows.values())
+    end = min(window[1] for window in windows.values())
+    print(f"quiet window at every corner: {begin * 1e6:.2f} to {end * 1e6:.2f} us")
     return 0
 
 

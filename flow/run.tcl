@@ -1,34 +1,11 @@
 # command of bench flow
 
-proc fail {message} {
-    puts stderr "flow: $message"
-    exit 1
-}
-
-proc need {name} {
-    if {![info exists ::env($name)] || $::env($name) eq ""} {
-        fail "$name is not set"
-    }
-    return $::env($name)
-}
-
-proc read_text {path} {
-    if {[catch {open $path r} channel]} {
-        fail "cannot read $path"
-    }
-    set text [read $channel]
-    close $channel
-    return $text
-}
-
-proc run {log args} {
-    if {[catch {exec {*}$args >& $log}]} {
-        fail "[file tail [lindex $args 0]] [file tail [lindex $args end]] failed, see $log"
-    }
-}
+set root [file dirname [file dirname [file normalize [info script]]]]
+set bench flow
+source $root/benches/command.tcl
 
 # the last 'name = number' line of a log
-proc figure {path name} {
+proc last_figure {path name} {
     set found [regexp -all -inline -line "^$name = (\\S+)\$" [read_text $path]]
     if {![llength $found]} {
         fail "no $name in $path"
@@ -40,7 +17,6 @@ proc figure {path name} {
     return $value
 }
 
-set root [file dirname [file dirname [file normalize [info script]]]]
 set flow $root/flow
 set flow_home [need FLOW_HOME]
 set netlist $root/build/syn/bls_sequencer.v
@@ -108,9 +84,9 @@ set env(SEQUENCER_SDC) $flow/constraint.sdc
 set env(SLOW_LIB_FILES) [dict get $settings SLOW_LIB_FILES]
 set env(FAST_LIB_FILES) [dict get $settings FAST_LIB_FILES]
 run $work/figures.log openroad -no_init -no_splash -exit -threads 1 $flow/figures.tcl
-set setup [figure $work/figures.log worst_max_slack_ns]
-set hold [figure $work/figures.log worst_min_slack_ns]
-set derate [figure $work/figures.log derate_applied_pct]
+set setup [last_figure $work/figures.log worst_max_slack_ns]
+set hold [last_figure $work/figures.log worst_min_slack_ns]
+set derate [last_figure $work/figures.log derate_applied_pct]
 
 # detailed router's last count, against its report
 set route_log [dict get $settings LOG_DIR]/5_2_route.log

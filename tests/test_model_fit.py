@@ -8,7 +8,7 @@ from pathlib import Path
 import numpy as np
 import pytest
 
-from test_measure import write_raw
+from test_measure import failed, figures, write_raw
 
 SCRIPT = Path(__file__).resolve().parents[1] / "benches" / "model_fit.py"
 
@@ -44,22 +44,6 @@ OPENS = [112e-6 + k * 10e-6 + 8.001e-6 for k in range(COLUMNS)]
 def run(*arguments):
     command = [sys.executable, str(SCRIPT), *map(str, arguments)]
     return subprocess.run(command, capture_output=True, text=True, timeout=120)
-
-
-def figures(result):
-    assert result.returncode == 0, result.stderr
-    values = {}
-    for line in result.stdout.splitlines():
-        name, _, value = line.partition(" = ")
-        values[name] = float(value)
-    return values
-
-
-def failed(result):
-    assert result.returncode != 0
-    assert result.stdout == ""
-    assert result.stderr.strip()
-    return result.stderr
 
 
 def read_params(path):

@@ -9,7 +9,8 @@ from pathlib import Path
 import numpy as np
 import pytest
 
-from test_measure import BUSES, REF, SLOTS, spread_case, write_raw
+from test_measure import (BUSES, REF, SLOTS, array_vectors, schedule, spread_case, time_grid,
+                          write_raw)
 
 SCRIPT = Path(__file__).resolve().parents[1] / "doc" / "plots.py"
 PLOTS = ["plot_bus_currents.png", "plot_sigma_corners.png", "plot_hold_droop.png",
@@ -46,9 +47,11 @@ def make_spec(root):
     spec = root / "spec"
 
     # array runs
-    (spec / "array" / "typical").mkdir(parents=True)
-    spread_case(spec / "array" / "typical" / "array.raw")
-    for run, corrected, bypass in (("typical", 0.06, 2e-6), ("typical_sample_1", 0.3, 5.2),
+    for corner in ("typical", "slow", "fast"):
+        (spec / "array" / corner).mkdir(parents=True)
+        spread_case(spec / "array" / corner / "array.raw")
+    for run, corrected, bypass in (("typical", 0.06, 2e-6), ("slow", 0.03, 2e-6),
+                                   ("fast", 0.08, 2e-6), ("typical_sample_1", 0.3, 5.2),
                                    ("typical_sample_2", 0.2, 3.1), ("slow_sample_1", 0.1, 4.0)):
         write(spec / "array" / run / "post.log",
               f"sigma_byp_pct = {bypass!r}\nsigma_corr_pct = {corrected!r}\n")
@@ -155,3 +158,36 @@ def test_missing_spec_folder_exits_nonzero(tmp_path):
     result = subprocess.run(command, capture_output=True, text=True, timeout=120)
     assert result.returncode != 0
     assert "no such folder" in result.stderr
+
+
+# quiet window
+
+def kicked_run(path, start, stop, height):
+    rises = schedule()
+    time = time_grid(rises, [rise + offset for column in rises for rise in column
+                             for offset in (start, stop)])
+    kick = np.zeros_like(time)
+    for column in rises:
+        for rise in column:
+            kick[(time >= rise + start) & (time < rise + stop)] = height
+    currents = [REF * (1 + kick) for _ in range(BUSES)]
+    path.parent.mkdir(parents=True, exist_ok=True)
+    return write_raw(path, array_vectors(time, rises, currents))
+
+
+def test_quiet_window_after_a_kick(tmp_path):
+    raw = kicked_run(tmp_path / "array" / "typical" / "array.raw", 0.3e-6, 2e-6, 0.005)
+    begin, end = plots.quiet_window(raw.parent)
+    assert begin == pytest.approx(2.05e-6, abs=0.06e-6)
+    assert end == pytest.approx(10e-6, abs=0.06e-6)
+
+
+def test_quiet_window_ignores_a_small_kick(tmp_path):
+    raw = kicked_run(tmp_path / "array" / "typical" / "array.raw", 0.3e-6, 2e-6, 0.0005)
+    begin, end = plots.quiet_window(raw.parent)
+    assert begin == pytest.approx(0.0, abs=0.06e-6)
+
+
+def test_quiet_window_needs_its_run(tmp_path):
+    with pytest.raises(plots.MeasureError):
+        plots.quiet_window(tmp_path / "array" / "typical")

@@ -6,7 +6,7 @@ from pathlib import Path
 
 import pytest
 
-FIGURES = Path(__file__).resolve().parents[1] / "benches" / "power_figures.tcl"
+FIGURES = Path(__file__).resolve().parents[1] / "benches" / "command.tcl"
 
 REPORT = """Annotated 816 pin activities.
 vcd           816

@@ -1,7 +1,12 @@
 set project_root [file dirname [file dirname [file normalize [info script]]]]
 
+# messages carry the bench's name, or the script's where none is set
 proc fail {message} {
-    puts stderr "[file rootname [file tail $::argv0]]: $message"
+    set name [file rootname [file tail $::argv0]]
+    if {[info exists ::bench]} {
+        set name $::bench
+    }
+    puts stderr "$name: $message"
     exit 1
 }
 
@@ -10,6 +15,23 @@ proc need {name} {
         fail "$name is not set"
     }
     return $::env($name)
+}
+
+proc kit_root {} {
+    set pdk_root /opt/pdk
+    if {[info exists ::env(PDK_ROOT)]} {
+        set pdk_root $::env(PDK_ROOT)
+    }
+    return $pdk_root/ihp-sg13g2
+}
+
+# one thread and the kit's compiled models for each ngspice run in the folder
+proc write_spiceinit {dir} {
+    set init "set num_threads=1\nset ng_nomodcheck\n"
+    foreach model {psp103 psp103_nqs r3_cmc mosvar} {
+        append init "osdi [kit_root]/libs.tech/ngspice/osdi/$model.osdi\n"
+    }
+    write_text $dir/.spiceinit $init
 }
 
 proc run {log args} {

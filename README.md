@@ -44,19 +44,26 @@ calibration level.
 | bls_sinkarray | SPICE, typed out by spice/gen_sinkarray.tcl; layout drawn by layout/bls_sinkarray.py | spice/bls_sinkarray.spice |
 | buslinesink | SPICE | spice/buslinesink.spice |
 | bls_sequencer | SystemVerilog | rtl/bls_sequencer.sv |
+| real-number model | SystemVerilog | model/buslinesink_model.sv |
+| sequencer place and route | the kit's OpenROAD flow, one script | flow/run.tcl |
 
-Ports, slot timing and budgets follow the architecture. The design choices and
-the review of the plan are in the document "Design review", and each design
-failure met on the way has a design note of its own, all under doc/.
+The document "buslinesink datasheet" (doc/datasheet.rst) is the reference
+manual: pins, slot timing, modes, results over the corners, the model and its
+records. Ports, slot timing and budgets follow the architecture. The design
+choices and the review of the plan are in the document "Design review", and
+each design failure met on the way has a design note of its own, all under
+doc/.
 
 ## Results
 
-The figures in the table come from one `.ci/run` in a clean clone of commit
-9398a54, that is `signoff run signoff/buslinesink.toml`. The sink array is
+The figures in the tables come from one `.ci/run` in a clean clone of commit
+97af5b7, that is `signoff run signoff/buslinesink.toml`. The sink array is
 simulated from its extracted layout, and bls_ref, bls_tmux and bls_pixel from
-their schematics with estimated wire loads. Worst is over the corners that
-each row names, and over the eight fixed-seed mismatch samples where the row
-has them.
+their schematics with estimated wire loads. Figures of the model come from the
+real-number model with its parameters fitted in the same run. Worst is over
+the corners that each row names, and over the eight fixed-seed mismatch
+samples where the row has them. The datasheet gives each figure at each
+corner.
 
 | row | limit | worst | where |
 |---|---|---|---|
@@ -69,7 +76,15 @@ has them.
 | test pad against normal mode (test_pad) | at most 1% | 0.14% | slow |
 | start-up time (startup) | at most 50 us | 24.3 us | fast |
 | total supply power (power) | at most 2.5 uW | 2.26 uW (1.48 analog, 0.78 sequencer) | typical |
+| model against transistors, worst column (model_agreement) | at most 0.3 pp | 0.095 pp | typical |
+| sequencer bench, failed checks (sequencer_bench) | 0 | 0 | Icarus |
+| unknown outputs after reset (sequencer_reset) | 0 | 0 | Icarus |
+| setup slack of the routed sequencer (flow_setup) | at least 0 ns | 9.65 ns | slow Liberty |
+| hold slack of the routed sequencer (flow_hold) | at least 0 ns | 0.076 ns | fast Liberty |
+| derate in the flow's timing (flow_derate) | at least 5% | 5.00% | both |
+| routing violations (flow_violations) | 0 | 0 | routed |
 | corrected sigma, stretch | at most 0.7% | 0.54% | fast, sample 4 |
+| sigma at 300 nA without recalibration, model, stretch | at most 5% | 1.01% | typical, sample 6 |
 
 Rows of the project's own, from the same run:
 
@@ -91,11 +106,17 @@ Rows of the project's own, from the same run:
 | bus range at slow process, 1.08 V and 70 C (bus_range_slow_hot) | at most 2% | 2.01%, missed | crossing |
 | bus range at fast process, 1.08 V and 70 C (bus_range_fast_low) | at most 2% | 3.32%, missed | crossing |
 
+All four planted faults are caught in the same run: a bus-gate PMOS with its
+bulk on VSS (bus_range), the spare gate of slice 3 on the select of slice 2
+(model_agreement, 100 pp), READY kept high through test mode (sequencer_bench)
+and, in signoff/bls_sinkarray.toml, the VB via stack stopped at Metal4 (LVS).
+
 The drawn array has a configuration of its own, and `signoff run
 signoff/bls_sinkarray.toml` passes DRC, LVS, extraction and its row in the same
 CI run: the step that SMP leaves on G when it opens is at most 3.3 uV at
 typical, 7.7 uV at slow and 18.6 uV at fast, against 90 uV. Its area is
-15,311 um2 against the budget of 16,500 um2.
+15,311 um2 against the budget of 16,500 um2. The whole IP is about 0.038 mm2
+by estimate (datasheet, Power and area).
 
 One more draw of eight mismatch samples at typical, with seed 20261225, which
 the locked samples do not use, gave a corrected sigma of 0.12 to 0.26% and a
@@ -114,22 +135,29 @@ it was 0.83 uW against 0.49 uW from a transistor-level run of the kit's cell
 netlists, which takes 30 to 50 CPU-minutes and is kept out of CI (see the
 design note "Power bench stopped on the standard-cell sequencer").
 
+The model bench fits the model at the corner from one block run of the drawn
+array with bls_ref and bls_tmux, runs the whole circuit once on transistors
+for three rounds, and compares the two at the middle of each slot of the third
+round. Records too long for CI run on the model with the typical parameters
+in model/typical.params: `make model-sweep` (the reference from 30 to 300 nA)
+and `make model-hold` (10 ms in test mode), with their results in the
+datasheet.
+
 Three limits of the design stand out. The column's output resistance is low
 where the sinks run hot: at 70 C a sink at about 130 mV of drain voltage is
 only 4.4 thermal voltages into saturation. This sets the function figure at
 fast (the bus sits near 0.9 V there, and the columns are calibrated with OUT
 at their gate near 0.3 V) and the two bus-range rows at the crossings. The
 sink drain voltage cannot rise at the fast process, where the cascode needs
-its headroom in calibration. The corrected sigma at typical was 0.06 to 0.09%
-over the locked samples before the reference was rebuilt on unit devices
-(`make sim` of commit 35a04ef, extracted array), and is 0.16 to 0.46% now.
-The spread of that output conductance from column to column is the likely
-cause, which no run has separated yet. The served-column kick is open: every
-served column moves by the same amount for a few microseconds after SMP
-closes, which leaves the spread alone but not the level. The model, the
-sequencer's own bench, reset test and flow, two planted faults and the
-datasheet are not built yet. Everything unmet or unbuilt stands in
-signoff/pending with its reason.
+its headroom in calibration. The corrected sigma of the judged second round
+is set mostly by the first-round corrections, which are made while later
+columns are still in bypass: over the eight samples at typical it is 0.16 to
+0.46% in the second round and 0.11 to 0.18% in the third (design note
+"First-round corrections in the judged round"). The served-column kick is
+open: every served column moves by the same amount for a few microseconds
+after SMP closes, which leaves the spread alone but not the level, and a
+readout is quiet from 3.75 to 6.85 us after a slot boundary at every corner.
+Everything unmet or unbuilt stands in signoff/pending with its reason.
 
 ## Layout
 
@@ -167,17 +195,28 @@ slower than on the schematic.
 | bypass_level | 1 | 4 s |
 | startup_aid | 1 | 2 s |
 | pedestal (signoff/bls_sinkarray.toml) | 1 | 15 s |
+| model | 1 block run of 260 us, 1 array run of 342 us, the model in Icarus | 283 s |
+| flow | the OpenROAD flow and one timing session | 202 s |
+| seq_bench | 1 Icarus run of 6.5 ms | 9 s |
+| seq_reset | 2 Icarus runs | 2 s |
+| gmid | 1 DC sweep (not in `signoff run`, no row uses it) | 2 s |
 
 The mismatch rows add eight array runs at each corner, so a whole `signoff run`
 makes 27 array runs, and the power bench one more analog run of the same
-length. A whole `.ci/run` in a clean clone, both configurations with their
-faults, took 16 min 13 s of wall time.
+length. The stretch row at 300 nA adds eight samples of the model bench. A
+whole `.ci/run` in a clean clone, both configurations with their faults, took
+30 min 51 s of wall time, against the 30 minutes that CI aims at.
 
 ## Use
 
 ```
-make sim     # array bench at the typical corner, figures printed
-make test    # pytest, then signoff run on each configuration in signoff/
+make sim            # array bench at the typical corner, figures printed
+make test           # pytest, then signoff run on each configuration in signoff/
+make flow           # the sequencer through the OpenROAD flow, in build/flow
+make model-params   # the model bench at typical, parameters into model/typical.params
+make model-sweep    # reference from 30 to 300 nA on the model, build/model/sweep.txt
+make model-hold     # 10 ms in test mode on the model, build/model/hold.txt
+make plots          # datasheet plots from the last whole signoff run
 ```
 
 `make sim` ends with exit 0 once the bench has printed its figures, and lists
@@ -200,6 +239,6 @@ signoff/pending, which lists every row not met and every part not built yet.
 ## Tools
 
 ngspice 45 (with d_cosim and Icarus), xschem, KLayout, Icarus Verilog, Yosys,
-OpenSTA, Tcl and Python 3 with numpy and pytest, on the IHP SG13G2 PDK under
-$PDK_ROOT. Every
+OpenSTA, the OpenROAD flow scripts under $FLOW_HOME, Tcl and Python 3 with
+numpy, matplotlib and pytest, on the IHP SG13G2 PDK under $PDK_ROOT. Every
 package named in the specification was served.
