@@ -179,7 +179,8 @@ Results
 -------
 
 The figures come from the CI run of commit 97af5b7 (`.ci/run` in a clean clone,
-`signoff run signoff/buslinesink.toml`). The sink array is simulated from its
+`signoff run signoff/buslinesink.toml`), and the run of commit 0145299 gave
+the same figures. The sink array is simulated from its
 extracted layout, and bls_ref, bls_tmux and bls_pixel from their schematics
 with estimated wire loads, so each figure below is labelled extracted array.
 Figures labelled model come from the real-number model with its parameters
@@ -308,15 +309,15 @@ way before the first refresh.
 .. image:: plot_bus_range.png
 
 The plots are written by doc/plots.py (`make plots`) from the run folders of
-the same CI run. The bus currents are those of the typical run over the
-second round, each averaged over 100 ns, with readings next to a bus's own
-handover left out. Every bus sits 1.7 to 2.6% above the reference at typical.
-That offset is common to the columns and comes from the output resistance: a
+the same CI run. The bus currents are those of the typical run over the second
+round, each averaged over 100 ns, with readings next to a bus's own handover
+left out. Every bus sits 1.7 to 2.6% above the reference at typical. That
+offset is common to the columns and comes from the output resistance, because a
 column is calibrated with its drain at its gate level (0.36 V at typical) and
 serves a bus at the pixel's reset level (0.69 V). The hold plot follows one
-corrected column through 100 us without refresh at 70 C, and the bus-range
-plot gives the column current at three bus levels at the slow corner and at
-the two crossings that run hot.
+corrected column through 100 us without refresh at 70 C, and the bus-range plot
+gives the column current at three bus levels at the slow corner and at the two
+crossings that run hot.
 
 Sampled noise
 ~~~~~~~~~~~~~
@@ -331,12 +332,12 @@ each column draws its own noise at each refresh.
 Inversion level of the sink
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~
 
-The gmid bench (benches/gmid.sp, `signoff sim signoff/buslinesink.toml gmid`
-of commit 97af5b7, which sign-off's run leaves out because no row uses it) takes the sink pair (two
-0.2u/4u units in series) at 0.3 V of drain voltage and reads gm/ID from a DC
-sweep of its gate. The slope factor
-comes from gm/ID at 1 nA, and the inversion coefficient IC at 100 nA from the
-EKV form gm n UT / ID = 2 / (1 + sqrt(1 + 4 IC)).
+The gmid bench (benches/gmid.sp) takes the sink pair, two 0.2u/4u units in
+series, at 0.3 V of drain voltage and reads gm/ID from a DC sweep of its gate.
+The slope factor comes from gm/ID at 1 nA, and the inversion coefficient IC at
+100 nA from the EKV form gm n UT / ID = 2 / (1 + sqrt(1 + 4 IC)). The figures
+are from `signoff sim signoff/buslinesink.toml gmid` of commit 97af5b7, since
+sign-off's whole run leaves out a bench that no row uses.
 
 .. list-table::
    :header-rows: 1
@@ -359,9 +360,9 @@ EKV form gm n UT / ID = 2 / (1 + sqrt(1 + 4 IC)).
      - 1.25
      - 4.4
 
-IC of 4 to 5 puts the sink in moderate inversion, not weak inversion. The gain
-in matching from the long, narrow units outweighs the gm/ID lost, and the
-calibration removes the threshold mismatch in any case.
+IC of 4 to 5 puts the sink in moderate inversion, not weak inversion. The
+long, narrow units were chosen for matching, which costs gm/ID, and the
+calibration removes the threshold mismatch at the calibration current.
 
 Refresh kick
 ~~~~~~~~~~~~
@@ -371,19 +372,19 @@ its bus onto LINE reaches VB through Cc, and every served column moves by the
 same amount. The served-column excursion in the 2 us after a slot boundary is
 0.63% at typical, 0.46% at slow and 0.73% at fast, against 0.1% in the
 project's own row, which stays open (signoff/pending). The step leaves the
-spread alone. A readout that samples the buses from 3.7 to 6.9 us after a slot
-boundary (cycles 4 to 6) sees every served current within 0.1% of its value at
-the middle of the slot at every corner. The window is printed by doc/plots.py
-from the array runs of the same CI run (3.35 to 7.60 us at typical, 2.00 to
-7.95 us at slow, 3.75 to 6.85 us at fast, extracted array).
+spread alone. A readout that samples the buses from 3.75 to 6.85 us after a
+slot boundary (within cycles 3 to 6) sees every served current within 0.1% of
+its value at the middle of the slot at every corner. The window is printed by
+doc/plots.py from the array runs of the same CI run (3.35 to 7.60 us at
+typical, 2.00 to 7.95 us at slow, 3.75 to 6.85 us at fast, extracted array).
 
 Power and area
 ~~~~~~~~~~~~~~
 
-The total supply power at typical is 2.26 uW: 1.48 uW for the analog blocks
-on transistors over the second round, with the sequencer in d_cosim, and
-0.78 uW for the sequencer from the kit's typical Liberty
-with the switching activity of its gate-level netlist. The Liberty figure is
+The total supply power at typical is 2.26 uW. The analog blocks take 1.48 uW
+on transistors over the second round, with the sequencer in d_cosim, and the
+sequencer takes 0.78 uW from the kit's typical Liberty with the switching
+activity of its gate-level netlist. The Liberty figure is
 pessimistic against a transistor-level run of the kit cells (0.49 uW against
 0.83 uW for the first round of an earlier eight-column sequencer).
 
@@ -514,14 +515,14 @@ model-hold` holds every column in test mode for 10 ms, then leaves test mode.
      - +1.39%
      - 0.046%
 
-Without a refresh the spread grows as the reference moves from 100 nA, and
-the mean follows the ratio of the reference's slope to the coupled gate step
-(alpha n_ref / n, 1.04 at typical). The unrefreshed spread at 100 nA is the
-droop by age over a round. After a refresh every level is corrected
-again, since the model keeps p and d in volts and scales R_out with the
-current. In the hold record the mean bus current falls by 1.27% in the first ms at
-typical, by 12.0% over 10 ms, and the spread grows to 0.36%. A full round after leaving
-test mode restores the corrected currents.
+Without a refresh the spread grows as the reference moves from 100 nA, and the
+mean follows the ratio of the reference's slope to the coupled gate step (alpha
+n_ref / n, 1.04 at typical). The unrefreshed spread at 100 nA is the droop by
+age over a round. After a refresh every level is corrected again, since the
+model keeps p and d in volts and scales R_out with the current. In the hold
+record the mean bus current falls by 1.27% in the first ms at typical, by 12.0%
+over 10 ms, and the spread grows to 0.36%. A full round after leaving test mode
+restores the corrected currents.
 
 Verification of the sequencer
 -----------------------------

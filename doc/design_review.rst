@@ -218,6 +218,18 @@ named as such, and stands in the pending list of the sign-off.
        handover is printed as a bus-voltage step (handover_step_mv).
      - pytest cases with a handover spike and a slow kick in both orders, and
        a spike 400 ns after a handover that does count
+   * - R23
+     - The model, fitted to a settled refresh, was compared at the middle of
+       each slot of the second round, where most columns still carry the
+       correction of their first refresh, made while later columns were in
+       bypass. With mismatch the gap reached 0.80 pp (typical, sample 4, bus 7
+       in slot 0).
+     - wrong measurement
+     - The model bench compares in the third round. The array bench keeps the
+       second round that the specification names for sigma.
+     - model bench, agree_pp 0.095 pp without mismatch and 0.10 to 0.34 pp
+       over the samples; design note "First-round corrections in the judged
+       round"
    * - S1
      - Sigma over the serving columns leaves out the bus held by the keeper,
        which has only mirror accuracy. One bus 4.5% off among eight gives a

@@ -57,7 +57,8 @@ doc/.
 ## Results
 
 The figures in the tables come from one `.ci/run` in a clean clone of commit
-97af5b7, that is `signoff run signoff/buslinesink.toml`. The sink array is
+97af5b7, that is `signoff run signoff/buslinesink.toml`, and the run of commit
+0145299 gave the same figures. The sink array is
 simulated from its extracted layout, and bls_ref, bls_tmux and bls_pixel from
 their schematics with estimated wire loads. Figures of the model come from the
 real-number model with its parameters fitted in the same run. Worst is over
@@ -205,7 +206,8 @@ The mismatch rows add eight array runs at each corner, so a whole `signoff run`
 makes 27 array runs, and the power bench one more analog run of the same
 length. The stretch row at 300 nA adds eight samples of the model bench. A
 whole `.ci/run` in a clean clone, both configurations with their faults, took
-30 min 51 s of wall time, against the 30 minutes that CI aims at.
+28 min 14 s of wall time for commit 0145299 (30 min 51 s for 97af5b7, with
+other work on the machine), against the 30 minutes that CI aims at.
 
 ## Use
 
