@@ -26,7 +26,8 @@ module model_records;
   initial forever #500 clock = ~clock;
   initial #2200 reset_n = 1'b1;
 
-  int out;
+  int  out;
+  real references [0:8] = '{30e-9, 40e-9, 50e-9, 75e-9, 100e-9, 150e-9, 200e-9, 250e-9, 300e-9};
 
   // one line of bus errors against a reference, in per cent
   task automatic record(input string label, input real value, input real reference);
@@ -52,7 +53,6 @@ module model_records;
 
   initial begin
     string which, path;
-    real   references [0:8] = '{30e-9, 40e-9, 50e-9, 75e-9, 100e-9, 150e-9, 200e-9, 250e-9, 300e-9};
 
     for (int b = 0; b < 8; b++)
       vbus[b] = BUS_LEVEL;

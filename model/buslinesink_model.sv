@@ -31,7 +31,6 @@ module buslinesink_model #(
   wire [COLUMNS-1:0] smp   = control[8:0];
   wire [COLUMNS-1:0] bypc  = control[17:9];
   wire [COLUMNS-1:0] lsel  = control[26:18];
-  wire               calen = control[27];
   wire               paden = control[28];
 
   // fitted parameters

@@ -16,6 +16,7 @@ model-hold: build/model/hold.txt
 # parameters of the typical corner, from the model bench's own block run
 model-params:
 	signoff sim signoff/buslinesink.toml model --corner typical --samples 0 --out build/model/run
-	cp build/model/run/spec/model/typical/model.params model/typical.params
+	sed '1s|.*|# fitted by benches/model_fit.py in the model bench at the typical corner (make model-params)|' \
+	    build/model/run/spec/model/typical/model.params > model/typical.params
 
 .PHONY: model-sweep model-hold model-params
