@@ -85,8 +85,7 @@ def fit(args):
             / (ut * math.log(step_ratio))
 
         # bypass current against drain voltage, I = A + B (V - V_cal) with A the mirror
-        # current and B = A / (R_out I_fit)
-        iref_bypass = read(reference, BYPASS_READ, "bypass")
+        # current and B = A / (R_out I_fit), I_fit being the reference in bypass
         if k < BUSES:
             di = i_bypass - read(current, LOW_BUS_READ, "low bus")
             dv = v_bypass - read(out, LOW_BUS_READ, "low bus")
@@ -110,16 +109,16 @@ def fit(args):
             guess = float(np.mean(parameters["r_out"]))
             d = (exponent(HOLD_LAST, guess) - exponent(HOLD_FIRST, guess)) / (HOLD_LAST - HOLD_FIRST)
             drift = math.exp(d * (HOLD_LOW_BUS_READ - HOLD_LAST) / (n * ut))
-            ratio = read(current, HOLD_LOW_BUS_READ, "spare at the low bus") \
+            level_ratio = read(current, HOLD_LOW_BUS_READ, "spare at the low bus") \
                 / read(current, HOLD_LAST, "spare at the bus") / drift
             low = read(out, HOLD_LOW_BUS_READ, "spare at the low bus") - v_cal
             high = read(out, HOLD_LAST, "spare at the bus") - v_cal
-            if not high - low > 0 or not 0 < ratio < 1:
+            if not high - low > 0 or not 0 < level_ratio < 1:
                 raise MeasureError(f"the spare gives no positive output conductance on bus 0 "
-                                   f"(ratio {ratio:.6g} for {high - low:.4g} V)")
-            conductance = (ratio - 1) / (low - ratio * high)
+                                   f"(ratio {level_ratio:.6g} for {high - low:.4g} V)")
+            conductance = (level_ratio - 1) / (low - level_ratio * high)
             r_out = 1 / (conductance * i_fit)
-        mirror = i_bypass / (1 + (v_bypass - v_cal) / (r_out * i_fit)) / iref_bypass
+        mirror = i_bypass / (1 + (v_bypass - v_cal) / (r_out * i_fit)) / i_fit
 
         d = (exponent(HOLD_LAST, r_out) - exponent(HOLD_FIRST, r_out)) / (HOLD_LAST - HOLD_FIRST)
         p = exponent(HOLD_FIRST, r_out) - d * (HOLD_FIRST - opens[k])

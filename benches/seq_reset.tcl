@@ -25,10 +25,10 @@ proc unknown_outputs {dir name sources defines} {
 set dir [need SIGNOFF_DIR]
 
 set cells [kit_root]/libs.ref/sg13g2_stdcell/verilog
-set bench $root/benches/seq_reset.sv
+set testbench $root/benches/seq_reset.sv
 set netlist $root/build/syn/bls_sequencer.v
 set rtl $root/rtl/bls_sequencer.sv
-foreach path [list $bench $netlist $rtl $cells/sg13g2_stdcell.v $cells/sg13g2_udp.v] {
+foreach path [list $testbench $netlist $rtl $cells/sg13g2_stdcell.v $cells/sg13g2_udp.v] {
     if {![file readable $path]} {
         fail "$path is missing"
     }
@@ -39,8 +39,8 @@ if {[file mtime $netlist] < [file mtime $rtl]} {
 }
 
 # neither run sees the RTL's simulation-only reset delay
-set gates [unknown_outputs $dir cells [list $bench $netlist $cells/sg13g2_stdcell.v $cells/sg13g2_udp.v] {}]
-set logic [unknown_outputs $dir rtl [list $bench $rtl] -DSYNTHESIS]
+set gates [unknown_outputs $dir cells [list $testbench $netlist $cells/sg13g2_stdcell.v $cells/sg13g2_udp.v] {}]
+set logic [unknown_outputs $dir rtl [list $testbench $rtl] -DSYNTHESIS]
 
 # the figure is the sum over the two runs
 puts "unknown_outputs = [expr {$gates + $logic}]"
