@@ -10,9 +10,20 @@ CONFIGS := $(wildcard signoff/*.toml)
 LOCKED := $(wildcard signoff/*.limits.toml)
 RUNS := $(filter-out $(LOCKED),$(CONFIGS))
 
-.PHONY: all sim test pytest signoff clean plots
+.PHONY: all sim test pytest signoff clean plots signoff-path
 
-all: $(NETLISTS) $(GENERATED) build/rtl/bls_sequencer_vvp.inc build/syn/bls_sequencer.spice layout
+# signoff resolves the project's physical path and splits it at a space, so every target
+# that runs it stops here first; the rest of the build takes such a path
+ifneq ($(words $(CURDIR)),1)
+signoff-path:
+	@echo "error: the project path '$(CURDIR)' holds a space, which signoff cannot take; clone the project under a path without spaces to run signoff" >&2
+	@exit 1
+else
+signoff-path:
+endif
+
+all: $(NETLISTS) $(GENERATED) build/netlist/bls_column_open.spice build/rtl/bls_sequencer_vvp.inc \
+     build/syn/bls_sequencer.spice layout
 
 include xschem/rules.mk
 include syn/rules.mk
@@ -26,9 +37,13 @@ spice/bls_sinkarray.spice: spice/gen_sinkarray.tcl
 benches/testpad.sp: benches/gen_testpad.tcl
 	tclsh $<
 
+# the column with its booster loop opened, for the booster bench
+build/netlist/bls_column_open.spice: benches/gen_booster_open.tcl build/netlist/bls_column.spice
+	tclsh $<
+
 # a missed row still ends in exit 0 once the bench has printed its figures; a
 # bench that fails to run, or a row that cannot be judged, fails the target
-sim: all
+sim: signoff-path all
 	@mkdir -p build
 	@signoff sim signoff/buslinesink.toml array --corner typical | tee build/sim.log; \
 	status=$${PIPESTATUS[0]}; \
@@ -48,13 +63,13 @@ pytest:
 plots:
 	python3 doc/plots.py build/signoff/buslinesink/spec
 
-signoff: all
+signoff: signoff-path all
 	@status=0; for config in $(RUNS); do \
 	    echo "== signoff run $$config"; \
 	    signoff run $$config || status=1; \
 	done; exit $$status
 
-test: pytest signoff
+test: signoff-path pytest signoff
 
 clean:
 	rm -rf build spec

@@ -10,7 +10,7 @@ iref vddi iref 100n
 xdut iref pad dut0 dut1 dut2 dut3 dut4 dut5 dut6 dut7
 + smp0 smp1 smp2 smp3 smp4 smp5 smp6 smp7 smp8
 + bypc0 bypc1 bypc2 bypc3 bypc4 bypc5 bypc6 bypc7 bypc8
-+ lsel0 lsel1 lsel2 lsel3 lsel4 lsel5 lsel6 lsel7 lsel8 calen paden vddi 0 buslinesink
++ lsel0 lsel1 lsel2 lsel3 lsel4 lsel5 lsel6 lsel7 lsel8 calen paden pre vddi 0 buslinesink
 
 * pad idle, tied to the tester at 0.6 V through 1 kOhm
 vpadsrc padsrc 0 0.6

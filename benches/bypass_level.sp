@@ -4,14 +4,14 @@ buslinesink bypass level and calibration copy against the reference
 vdd vdd 0 {vdd}
 vref vdd vddr 0
 iref vdd iref 100n
-xref iref vb vcas ical vddr vddr 0 bls_ref
+xref iref vb vdsr vbb ical vddr vddr 0 bls_ref
 
 * line held at the gate level, as in calibration
 vline ical line 0
 eline line 0 vb 0 1
 
 * every gate on vb, every bus at 0.6 V
-xarray out0 out1 out2 out3 out4 out5 out6 out7 outs vb vcas
+xarray out0 out1 out2 out3 out4 out5 out6 out7 outs vb vdsr vbb
 + 0 0 0 0 0 0 0 0 0 vdd vdd vdd vdd vdd vdd vdd vdd vdd vdd 0 bls_sinkarray
 vo0 out0 0 0.6
 vo1 out1 0 0.6
@@ -31,10 +31,12 @@ let bypass_err_pct = abs(bypass_mean_na - 100)
 let ical_na = 1e9 * i(vline)
 let ical_err_pct = abs(ical_na - 100)
 let sink_vds_mv = 1000 * v(xarray.xcol0.nd)
-let ref_vds_mv = 1000 * v(xref.nr)
-let cal_headroom_mv = 1000 * (v(vb) - v(xref.nr))
+let ref_vds_mv = 1000 * v(xref.ndr)
+let vdsr_mv = 1000 * v(vdsr)
+let headroom_mv = 1000 * (v(vb) - v(vdsr))
+let nd_match_mv = abs(sink_vds_mv - ref_vds_mv)
 let supply_na = 1e9 * i(vref) + 100
-print bypass_mean_na bypass_err_pct ical_na ical_err_pct sink_vds_mv ref_vds_mv cal_headroom_mv supply_na
+print bypass_mean_na bypass_err_pct ical_na ical_err_pct sink_vds_mv ref_vds_mv vdsr_mv headroom_mv nd_match_mv supply_na
 set ical_at_vg = $&ical_na
 
 * line raised to vdd minus 0.35 V

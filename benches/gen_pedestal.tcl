@@ -24,8 +24,10 @@ vdd vdd 0 {vdd}
 vvb vbsrc 0 {vb}
 rvb vbsrc vb 1k
 cvb vb 0 3p
-vvcas vcassrc 0 {vcas}
-rvcas vcassrc vcas 1k
+vvdsr vdsrsrc 0 {vdsr}
+rvdsr vdsrsrc vdsr 1k
+vvbb vbbsrc 0 {vbb}
+rvbb vbbsrc vbb 1k
 }
 
 set outs {}
@@ -36,7 +38,7 @@ for {set k 0} {$k < $columns} {incr k} {
     lappend smps smp$k
     lappend byps byp$k
 }
-puts $out "xdut [join $outs] vb vcas"
+puts $out "xdut [join $outs] vb vdsr vbb"
 puts $out "+ [join $smps]"
 puts $out "+ [join $byps] vdd 0 bls_sinkarray"
 

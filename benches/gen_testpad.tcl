@@ -41,7 +41,7 @@ for {set k 0} {$k < $columns} {incr k} { append ports " bus$k" }
 foreach group {smp byp lsel} {
     for {set k 0} {$k < $slots} {incr k} { append ports " $group$k" }
 }
-puts $out "xdut $ports calen paden vddi 0 buslinesink"
+puts $out "xdut $ports calen paden pre vddi 0 buslinesink"
 puts $out ""
 
 puts $out "* pad at 0.6 V through 1 kOhm, with its ammeter"
@@ -65,7 +65,7 @@ for {set k 0} {$k < $columns} {incr k} {
 puts $out ""
 
 puts $out "* controls through 1 kOhm, 2 ns edges"
-set calen {}
+set slots_used {}
 set paden {}
 for {set k 0} {$k < $slots} {incr k} {
     set slot [expr {$refresh_start + 10 * $k}]
@@ -83,14 +83,27 @@ for {set k 0} {$k < $slots} {incr k} {
     puts $out "rs$k ssrc$k smp$k 1k"
     puts $out "vy${k}src ysrc$k 0 pwl(0 {vdd} ${slot}u {vdd} [expr {$slot + $edge}]u 0)"
     puts $out "ry$k ysrc$k byp$k 1k"
-    lappend calen $slot [expr {$slot + 9}]
+    lappend slots_used $slot [expr {$slot + 9}]
 }
-set points {0 0}
-foreach {t1 t2} $calen { lappend points ${t1}u 0 [expr {$t1 + $edge}]u {{vdd}} ${t2}u {{vdd}} [expr {$t2 + $edge}]u 0 }
+# calen is low only while the pad reads; pre is low in cycles 1 to 8 of each slot and
+# while the pad reads
+set reads [lsort -real $paden]
+set points [list 0 {{vdd}}]
+foreach t1 $reads { lappend points ${t1}u {{vdd}} [expr {$t1 + $edge}]u 0 [expr {$t1 + 3}]u 0 [expr {$t1 + 3 + $edge}]u {{vdd}} }
 puts $out "vcsrc csrc 0 [pwl $points]"
 puts $out "rc csrc calen 1k"
+set low {}
+foreach t1 $reads { lappend low [list $t1 [expr {$t1 + 3}]] }
+foreach {t1 t2} $slots_used { lappend low [list [expr {$t1 + 1}] $t2] }
+set points [list 0 {{vdd}}]
+foreach interval [lsort -real -index 0 $low] {
+    lassign $interval t1 t2
+    lappend points ${t1}u {{vdd}} [expr {$t1 + $edge}]u 0 ${t2}u 0 [expr {$t2 + $edge}]u {{vdd}}
+}
+puts $out "vrsrc rsrc 0 [pwl $points]"
+puts $out "rr rsrc pre 1k"
 set points {0 0}
-foreach t1 [lsort -real $paden] { lappend points ${t1}u 0 [expr {$t1 + $edge}]u {{vdd}} [expr {$t1 + 3}]u {{vdd}} [expr {$t1 + 3 + $edge}]u 0 }
+foreach t1 $reads { lappend points ${t1}u 0 [expr {$t1 + $edge}]u {{vdd}} [expr {$t1 + 3}]u {{vdd}} [expr {$t1 + 3 + $edge}]u 0 }
 puts $out "vpsrc psrc 0 [pwl $points]"
 puts $out "rp psrc paden 1k"
 puts $out ""

@@ -10,7 +10,6 @@ BUSES = 8
 SLOTS = 9
 SLOT = 10e-6
 SLOT_TOLERANCE = 0.05
-SETTLE_WINDOW = 2e-6
 READOUT_AVERAGE = 100e-9
 HANDOVER_SETTLE = 200e-9
 STEP_BEFORE = 20e-9
@@ -319,18 +318,44 @@ def measure_array(args):
     handovers = [np.concatenate((rising_edges(time, lsel[bus]), falling_edges(time, lsel[bus])))
                  for bus in range(BUSES)]
 
-    # settling after each boundary
+    # served-column excursion over each slot of the judged round, against the level that
+    # the same column holds at a slot middle: bus k changes hands twice in slot k
+    middles_in = [np.searchsorted(np.sort(edges), mids, side="right") for edges in
+                  (np.sort(handover) for handover in handovers)]
     excursion = 0.0
     for k, rise in enumerate(rises):
-        stop = inside(time, rise + SETTLE_WINDOW, f"settling window of slot {k}")
+        end = rises[k + 1] if k + 1 < len(rises) else round_end
+        stop = inside(time, end, f"end of slot {k}")
         instants = window(time, rise, stop)
         for bus in range(BUSES):
             judged = judged_instants(instants, handovers[bus])
             if len(judged) == 0:
                 continue
             trace = running_average(time, currents[bus], judged)
-            excursion = max(excursion, float(np.max(np.abs(trace - at_mids[bus, k]))))
+            serving = np.searchsorted(np.sort(handovers[bus]), judged, side="right")
+            level = np.empty(len(judged))
+            for interval in np.unique(serving):
+                candidates = np.flatnonzero(middles_in[bus] == interval)
+                if len(candidates) == 0:
+                    raise MeasureError(
+                        f"bus {bus} has no slot middle served by the column that holds it "
+                        f"at {judged[serving == interval][0]:.6g} s")
+                nearest = candidates[np.argmin(np.abs(candidates - k))]
+                level[serving == interval] = at_mids[bus, nearest]
+            excursion = max(excursion, float(np.max(np.abs(trace - level))))
     figures["settle_excursion_pct"] = excursion / reference * 100
+
+    # shared drain level: the largest swing inside one slot, over the readout's average
+    if args.vdsr is not None:
+        vdsr = plot.vector(args.vdsr)
+        swing = 0.0
+        for k, rise in enumerate(rises):
+            end = rises[k + 1] if k + 1 < len(rises) else round_end
+            start = inside(time, rise + READOUT_AVERAGE / 2, f"start of slot {k}")
+            stop = inside(time, end - READOUT_AVERAGE / 2, f"end of slot {k}")
+            level = running_average(time, vdsr, window(time, start, stop))
+            swing = max(swing, float(np.ptp(level)))
+        figures["vdsr_move_uv"] = swing * 1e6
 
     # bus voltage
     if buses is not None:
@@ -417,6 +442,7 @@ def parse_arguments(argv):
     array.add_argument("--round", type=round_number, default=2, help="refresh round judged")
     array.add_argument("--bus", action="store_true", help="require the v(busK) vectors")
     array.add_argument("--table", help="write the bus currents and levels at each slot middle here")
+    array.add_argument("--vdsr", help="vector of the shared sink drain level, for its swing in a slot")
     array.set_defaults(measure=measure_array)
 
     hold = benches.add_parser("hold", help="drift of one held current")

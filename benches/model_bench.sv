@@ -4,7 +4,7 @@ module model_bench;
 
   logic       clock   = 1'b0;
   logic       reset_n = 1'b0;
-  wire [29:0] control;
+  wire [30:0] control;
   real        iref = 100e-9;
   real        vpad = 0.6;
   real        vbus [0:7];

@@ -8,10 +8,10 @@ rsup vdd vddi 1
 * reference: 100 nA, 105 nA from 12 to 18 us, 300 nA from 252 us
 vrefm vddi irefm 0
 iref irefm iref pwl(0 100n 12u 100n 12.1u 105n 18u 105n 18.1u 100n 252u 100n 253u 300n)
-xref iref vb vcas icalr calen vddi 0 bls_ref
+xref iref vb vdsr vbb icalr calen vddi 0 bls_ref
 vical icalr ical 0
 
-xarray outa0 outa1 outa2 outa3 outa4 outa5 outa6 outa7 outas vb vcas
+xarray outa0 outa1 outa2 outa3 outa4 outa5 outa6 outa7 outas vb vdsr vbb
 + smp0 smp1 smp2 smp3 smp4 smp5 smp6 smp7 smp8
 + byp0 byp1 byp2 byp3 byp4 byp5 byp6 byp7 byp8 vddi 0 bls_sinkarray
 vo0 out0 outa0 0
@@ -24,12 +24,13 @@ vo6 out6 outa6 0
 vo7 out7 outa7 0
 vos outs outas 0
 xmux out0 out1 out2 out3 out4 out5 out6 out7 outs bus0 bus1 bus2 bus3 bus4 bus5 bus6 bus7
-+ vb vcas ical pad lsel0 lsel1 lsel2 lsel3 lsel4 lsel5 lsel6 lsel7 lsel8 calen 0
++ vb vdsr vbb ical pad lsel0 lsel1 lsel2 lsel3 lsel4 lsel5 lsel6 lsel7 lsel8 calen 0 pre
 + vddi 0 bls_tmux
 
 * routes from bls_ref to the array, as in buslinesink
 cvbw vb 0 20f
-cvcw vcas 0 20f
+cvdw vdsr 0 20f
+cvbbw vbb 0 20f
 
 vpadsrc padsrc 0 0.6
 rpad padsrc pad 1k
@@ -82,18 +83,19 @@ xs5 smp5 byp5 lsel5 slot_control start=72e-6 again=162e-6
 xs6 smp6 byp6 lsel6 slot_control start=82e-6 again=172e-6
 xs7 smp7 byp7 lsel7 slot_control start=92e-6 again=182e-6
 xs8 smp8 byp8 lsel8 slot_control start=102e-6 again=192e-6
-vcal calsrc 0 pwl(0 0 22u 0 22.002u {vdd} 31u {vdd} 31.002u 0 32u 0 32.002u {vdd}
-+ 41u {vdd} 41.002u 0 42u 0 42.002u {vdd} 51u {vdd} 51.002u 0 52u 0 52.002u {vdd}
-+ 61u {vdd} 61.002u 0 62u 0 62.002u {vdd} 71u {vdd} 71.002u 0 72u 0 72.002u {vdd}
-+ 81u {vdd} 81.002u 0 82u 0 82.002u {vdd} 91u {vdd} 91.002u 0 92u 0 92.002u {vdd}
-+ 101u {vdd} 101.002u 0 102u 0 102.002u {vdd} 111u {vdd} 111.002u 0 112u 0
-+ 112.002u {vdd} 121u {vdd} 121.002u 0 122u 0 122.002u {vdd} 131u {vdd} 131.002u 0
-+ 132u 0 132.002u {vdd} 141u {vdd} 141.002u 0 142u 0 142.002u {vdd} 151u {vdd}
-+ 151.002u 0 152u 0 152.002u {vdd} 161u {vdd} 161.002u 0 162u 0 162.002u {vdd}
-+ 171u {vdd} 171.002u 0 172u 0 172.002u {vdd} 181u {vdd} 181.002u 0 182u 0
-+ 182.002u {vdd} 191u {vdd} 191.002u 0 192u 0 192.002u {vdd} 201u {vdd} 201.002u 0
-+ 202u 0 202.002u {vdd})
-rcal calsrc calen 1k
+* calen stays high; pre is low in cycles 1 to 8 of each slot
+vpre presrc 0 pwl(0 {vdd} 23u {vdd} 23.002u 0 31u 0 31.002u {vdd}
++ 33u {vdd} 33.002u 0 41u 0 41.002u {vdd} 43u {vdd} 43.002u 0 51u 0 51.002u {vdd}
++ 53u {vdd} 53.002u 0 61u 0 61.002u {vdd} 63u {vdd} 63.002u 0 71u 0 71.002u {vdd}
++ 73u {vdd} 73.002u 0 81u 0 81.002u {vdd} 83u {vdd} 83.002u 0 91u 0 91.002u {vdd}
++ 93u {vdd} 93.002u 0 101u 0 101.002u {vdd} 103u {vdd} 103.002u 0 111u 0 111.002u {vdd}
++ 113u {vdd} 113.002u 0 121u 0 121.002u {vdd} 123u {vdd} 123.002u 0 131u 0 131.002u {vdd}
++ 133u {vdd} 133.002u 0 141u 0 141.002u {vdd} 143u {vdd} 143.002u 0 151u 0 151.002u {vdd}
++ 153u {vdd} 153.002u 0 161u 0 161.002u {vdd} 163u {vdd} 163.002u 0 171u 0 171.002u {vdd}
++ 173u {vdd} 173.002u 0 181u 0 181.002u {vdd} 183u {vdd} 183.002u 0 191u 0 191.002u {vdd}
++ 193u {vdd} 193.002u 0 201u 0 201.002u {vdd})
+rpre presrc pre 1k
+rcal vddi calen 1k
 
 .control
 save i(vrefm) i(vical) v(vb) i(vo0) i(vo1) i(vo2) i(vo3) i(vo4) i(vo5) i(vo6) i(vo7) i(vos)

@@ -9,9 +9,9 @@ vsmp0 smp0 vddi 0
 * replica for gm/ID: column 0 of a second array, diode-connected on 100 nA with a
 * reference of its own, the other columns in bypass on a fixed level
 irr vddi irefr dc 100n
-xrref irefr vbr vcasr icalr 0 vddi 0 bls_ref
+xrref irefr vbr vdsrr vbbr icalr 0 vddi 0 bls_ref
 vrout routs 0 0.6
-xrarray outr routs routs routs routs routs routs routs routs vbr vcasr
+xrarray outr routs routs routs routs routs routs routs routs vbr vdsrr vbbr
 + vddi 0 0 0 0 0 0 0 0 0 vddi vddi vddi vddi vddi vddi vddi vddi vddi 0 bls_sinkarray
 irep vddi outr dc 100n
 

@@ -21,7 +21,7 @@ module seq_bench;
   localparam real READY_BAND = 0.05;
   localparam real BYPASS_BAND = 0.10;
 
-  localparam logic [29:0] RESET_OUT = {3'b000, 9'h000, 9'h1ff, 9'h000};
+  localparam logic [30:0] RESET_OUT = {4'b1001, 9'h000, 9'h1ff, 9'h000};
 
   typedef enum {NONE, IDLE, REFRESH, TEST, UNKNOWN} kind_t;
 
@@ -30,7 +30,7 @@ module seq_bench;
   logic       test = 1'b0;
   logic       bypass = 1'b0;
   logic [2:0] column_select = 3'd0;
-  wire [29:0] out;
+  wire [30:0] out;
 
   wire [COLUMNS-1:0] smp   = out[8:0];
   wire [COLUMNS-1:0] bypc  = out[17:9];
@@ -38,6 +38,7 @@ module seq_bench;
   wire               calen = out[27];
   wire               paden = out[28];
   wire               ready = out[29];
+  wire               pre   = out[30];
 
   real iref = IREF;
   real vpad = 0.6;
@@ -105,6 +106,18 @@ module seq_bench;
   int      cycle = -1;
   realtime edge_time = -1.0;
   int      boundaries = 0;
+
+  // output levels before the last change, and edge times
+  logic [COLUMNS-1:0] smp_before = 'x;
+  logic [COLUMNS-1:0] lsel_before = 'x;
+  logic [COLUMNS-1:0] bypc_before = 'x;
+  logic [2:0]         flags_before = 'x;
+  logic               pre_before = 1'bx;
+  realtime            smp_change [0:COLUMNS-1];
+  realtime            smp_rise [0:COLUMNS-1];
+  realtime            lsel_change [0:COLUMNS-1];
+  realtime            pre_rise = -1.0;
+  realtime            pre_fall = -1.0;
 
   // requests seen in each of the last four slots
   bit       bypass_high [0:3];
@@ -209,7 +222,7 @@ module seq_bench;
     last_column = column;
 
     column = index_of(lsel);
-    if (lsel == '0 && !calen && !paden)
+    if (lsel == '0 && calen && !paden)
       kind = IDLE;
     else if ($onehot(lsel) && calen && !paden)
       kind = REFRESH;
@@ -279,6 +292,7 @@ module seq_bench;
     logic [COLUMNS-1:0] smp_due;
     logic               calen_due;
     logic               paden_due;
+    logic               pre_due;
 
     if ($isunknown(out)) begin
       fail($sformatf("unknown outputs %b", out));
@@ -300,16 +314,16 @@ module seq_bench;
 
     lsel_due = '0;
     smp_due = '0;
-    calen_due = 1'b0;
+    calen_due = kind != TEST;
     paden_due = 1'b0;
+    pre_due = kind != TEST;
     case (kind)
       REFRESH: begin
-        if (cycle <= 8) begin
+        if (cycle <= 8)
           lsel_due = onehot(column);
-          calen_due = 1'b1;
-        end
         if (cycle >= 1 && cycle <= SAMPLE_CYCLES)
           smp_due = onehot(column);
+        pre_due = cycle == 9 || cycle == 0;
       end
       TEST: begin
         if (cycle <= 8) begin
@@ -338,7 +352,16 @@ module seq_bench;
         fail($sformatf("calen %b in cycle %0d of a %s slot", calen, cycle, kind_name(kind)));
       if (paden !== paden_due)
         fail($sformatf("paden %b in cycle %0d of a %s slot", paden, cycle, kind_name(kind)));
+      if (pre !== pre_due)
+        fail($sformatf("pre %b in cycle %0d of a %s slot", pre, cycle, kind_name(kind)));
     end
+
+    // preset handovers
+    if (kind == REFRESH && cycle == 1 && !(pre_fall == edge_time && smp_rise[column] == edge_time))
+      fail($sformatf("pre and smp%0d did not change together at the edge into cycle 1", column));
+    if (kind == REFRESH && cycle == 9 && !(pre_rise == edge_time && lsel_change[column] == edge_time))
+      fail($sformatf("pre and lsel%0d did not change together at the edge into cycle 9", column));
+
     if (bypc !== bypc_expected)
       fail($sformatf("bypc %b where %b was due", bypc, bypc_expected));
     if (ready !== ready_expected)
@@ -379,22 +402,18 @@ module seq_bench;
   end
 
   // output edges
-  logic [COLUMNS-1:0] smp_before = 'x;
-  logic [COLUMNS-1:0] lsel_before = 'x;
-  logic [COLUMNS-1:0] bypc_before = 'x;
-  logic [2:0]         flags_before = 'x;
-  realtime            smp_change [0:COLUMNS-1];
-  realtime            smp_rise [0:COLUMNS-1];
-  realtime            lsel_change [0:COLUMNS-1];
-
   function automatic bit at_edge(input int entered);
     return $realtime == edge_time && cycle == entered;
   endfunction
 
-  always @(smp or bypc or lsel or calen or paden or ready) begin
+  always @(smp or bypc or lsel or calen or paden or ready or pre) begin
     if (reset_n === 1'b1) begin
-      if ((lsel !== lsel_before || {calen, paden} !== flags_before[1:0]) && !at_edge(9) && !at_edge(0))
-        fail("lsel, calen or paden changed off the edges into cycles 9 and 0");
+      if ((lsel !== lsel_before || paden !== flags_before[0]) && !at_edge(9) && !at_edge(0))
+        fail("lsel or paden changed off the edges into cycles 9 and 0");
+      if (calen !== flags_before[1] && !at_edge(0))
+        fail("calen changed off a slot boundary");
+      if (pre !== pre_before && !at_edge(1) && !at_edge(9) && !at_edge(0))
+        fail("pre changed off the edges into cycles 1, 9 and 0");
       if (smp !== smp_before && !at_edge(1) && !at_edge(8))
         fail("smp changed off the edges into cycles 1 and 8");
       if (bypc !== bypc_before && !at_edge(0))
@@ -423,12 +442,18 @@ module seq_bench;
           lsel_change[k] = $realtime;
         end
       end
+
+      if (pre === 1'b1 && pre_before !== 1'b1)
+        pre_rise = $realtime;
+      if (pre === 1'b0 && pre_before !== 1'b0)
+        pre_fall = $realtime;
     end
 
     smp_before = smp;
     lsel_before = lsel;
     bypc_before = bypc;
     flags_before = {ready, calen, paden};
+    pre_before = pre;
   end
 
   // rules that hold at every instant, judged once the time step has settled
@@ -441,9 +466,18 @@ module seq_bench;
         fail($sformatf("smp %b without its lsel %b", smp, lsel));
       if (calen && paden)
         fail("calen and paden both high");
-      if (calen && lsel == '0)
-        fail("calen high with no column on the line");
+      if (pre && smp != '0)
+        fail($sformatf("pre high with smp %b", smp));
+      if (pre && paden)
+        fail("pre and paden both high");
     end
+  end
+
+  // reset values with no clock edge
+  always @(negedge reset_n) begin
+    #(10 * SETTLED);
+    if (out !== RESET_OUT)
+      fail($sformatf("outputs %b off their reset values just after reset", out));
   end
 
   // stimulus
@@ -520,6 +554,22 @@ module seq_bench;
     reach(REFRESH, 0, 0, 4);
   endtask
 
+  // test requested and withdrawn while bypass is held, so that test begins
+  // and ends in bypass
+  task automatic test_in_bypass(input int at_cycle, input realtime offset);
+    column_select = (at_cycle + 2) % 8;
+    reach(REFRESH, SPARE, at_cycle, 30);
+    #(offset) request(1'b0, 1'b1);
+    reach(IDLE, -1, at_cycle, 4);
+    #(offset) request(1'b1, 1'b1);
+    reach(TEST, -1, at_cycle, 4);
+    #(offset) request(1'b1, 1'b0);
+    reach(IDLE, -1, at_cycle, 4);
+    #(offset) request(1'b0, 1'b0);
+    reach(REFRESH, 0, 0, 4);
+    wait_ready(COLUMNS + 1);
+  endtask
+
   task automatic finish_run();
     $display("slots seen: %0d refresh, %0d bypass, %0d test; %0d request edges",
              refresh_slots, bypass_slots, test_slots, request_edges);
@@ -538,6 +588,19 @@ module seq_bench;
       hold_request(1'b1, SPARE, at_cycle, offsets[(at_cycle + 2) % 3]);
       pulse_request(1'b1, (at_cycle + 4) % COLUMNS, at_cycle, offsets[at_cycle % 3]);
     end
+
+    for (int at_cycle = 0; at_cycle < 10; at_cycle += 3)
+      test_in_bypass(at_cycle, offsets[at_cycle % 3]);
+
+    // reset with test held, so that test follows the settling wait
+    reach(REFRESH, 2, 5, 30);
+    request(1'b1, 1'b1);
+    #437 reset_n = 1'b0;
+    #2500 reset_n = 1'b1;
+    reach(TEST, -1, 5, 8);
+    request(1'b1, 1'b0);
+    reach(REFRESH, 0, 0, 4);
+    wait_ready(COLUMNS + 1);
 
     // reset asserted in mid-slot
     reach(REFRESH, 4, 3, 30);

@@ -16,7 +16,7 @@ asequencer_input [clk rst_n test byp csel0 csel1 csel2]
 asequencer
 + [sequencer_csel2 sequencer_csel1 sequencer_csel0 sequencer_byp sequencer_test
 +  sequencer_rst_n sequencer_clk]
-+ [sequencer_ready sequencer_paden sequencer_calen
++ [sequencer_pre sequencer_ready sequencer_paden sequencer_calen
 +  sequencer_lsel8 sequencer_lsel7 sequencer_lsel6 sequencer_lsel5 sequencer_lsel4
 +  sequencer_lsel3 sequencer_lsel2 sequencer_lsel1 sequencer_lsel0
 +  sequencer_bypc8 sequencer_bypc7 sequencer_bypc6 sequencer_bypc5 sequencer_bypc4
@@ -32,8 +32,8 @@ asequencer_output
 +  sequencer_bypc5 sequencer_bypc6 sequencer_bypc7 sequencer_bypc8
 +  sequencer_lsel0 sequencer_lsel1 sequencer_lsel2 sequencer_lsel3 sequencer_lsel4
 +  sequencer_lsel5 sequencer_lsel6 sequencer_lsel7 sequencer_lsel8
-+  sequencer_calen sequencer_paden sequencer_ready]
++  sequencer_calen sequencer_paden sequencer_ready sequencer_pre]
 + [smp0 smp1 smp2 smp3 smp4 smp5 smp6 smp7 smp8
 +  bypc0 bypc1 bypc2 bypc3 bypc4 bypc5 bypc6 bypc7 bypc8
 +  lsel0 lsel1 lsel2 lsel3 lsel4 lsel5 lsel6 lsel7 lsel8
-+  calen paden ready] sequencer_output
++  calen paden ready pre] sequencer_output

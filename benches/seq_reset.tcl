@@ -9,12 +9,18 @@ proc unknown_outputs {dir name sources defines} {
     run $dir/${name}_build.log iverilog -g2012 {*}$defines -s seq_reset -o $dir/$name.vvp {*}$sources
     run $dir/$name.log vvp -n $dir/$name.vvp
     set text [read_text $dir/$name.log]
-    if {![regexp -line {^checked_bits = 60$} $text]} {
-        fail "the $name run did not check its 60 output bits, see $dir/$name.log"
+    if {![regexp -line {^checked_bits = 62$} $text]} {
+        fail "the $name run did not check its 62 output bits, see $dir/$name.log"
     }
     set figures [regexp -all -inline -line {^unknown_outputs = (\d+)$} $text]
     if {[llength $figures] != 2} {
         fail "no single unknown_outputs line in $dir/$name.log"
+    }
+    if {![regexp -line {^wrong_levels = (\d+)$} $text -> wrong]} {
+        fail "no wrong_levels line in $dir/$name.log"
+    }
+    if {$wrong != 0} {
+        fail "the $name run leaves $wrong output bits off their reset levels, see $dir/$name.log"
     }
     foreach line [regexp -all -inline -line {^reset from .*$} $text] {
         puts "$name, $line"

@@ -4,7 +4,7 @@ module sequencer_activity;
 
   logic clock = 1'b0;
   logic reset_n = 1'b0;
-  wire [29:0] out;
+  wire [30:0] out;
   real from_ns;
   real to_ns;
   string vcd;

@@ -7,15 +7,16 @@
 vdd vdd 0 {vdd}
 rsup vdd vddi 1
 
-xref iref vb vcas ical vddi vddi 0 bls_ref
-xarray out0 out1 out2 out3 out4 out5 out6 out7 outs vb vcas
+xref iref vb vdsr vbb ical vddi vddi 0 bls_ref
+xarray out0 out1 out2 out3 out4 out5 out6 out7 outs vb vdsr vbb
 + smp0 0 0 0 0 0 0 0 0 0 vddi vddi vddi vddi vddi vddi vddi vddi vddi 0 bls_sinkarray
 xmux out0 out1 out2 out3 out4 out5 out6 out7 outs bus0 bus1 bus2 bus3 bus4 bus5 bus6 bus7
-+ vb vcas ical pad vddi 0 0 0 0 0 0 0 0 vddi 0 vddi 0 bls_tmux
++ vb vdsr vbb ical pad vddi 0 0 0 0 0 0 0 0 vddi 0 0 vddi 0 bls_tmux
 
 * routes from bls_ref to the array, as in buslinesink
 cvbw vb 0 20f
-cvcw vcas 0 20f
+cvdw vdsr 0 20f
+cvbbw vbb 0 20f
 
 vpadsrc padsrc 0 0.6
 rpad padsrc pad 1k

@@ -3,38 +3,47 @@ buslinesink datasheet
 
 buslinesink biases the eight column buses of a low-power image sensor with
 100 nA each, on IHP SG13G2 (sg13_lv MOS and cap_cmim, 1.08 to 1.32 V, 0 to
-70 C, 1 MHz clock). Each column sinks its bus current through a cascoded NMOS
-pair in moderate inversion. The sink gate sits behind a 2.2 pF coupling
-capacitor Cc that holds a per-column offset, which the column finds by
-auto-zeroing against one reference current in a slot of its own. A ninth
-column of the same design, the spare, takes the bus of the column in its slot,
-so every bus carries a corrected current at every instant. The spare is
-refreshed in a ninth slot, and every offset is renewed once per 90 us round.
+70 C, 1 MHz clock). Each column sinks its bus current through an NMOS pair in
+moderate inversion under a regulated cascode. The sink gate sits behind a
+2.2 pF coupling capacitor Cc that holds a per-column offset, which the column
+finds by auto-zeroing against one reference current in a slot of its own. A
+small amplifier in each column, the booster, holds the sink's drain at one
+shared level VDSR in calibration and in use, so the sink sees the same drain
+voltage whatever its bus does. A ninth column of the same design, the spare,
+takes the bus of the column in its slot, so every bus carries a corrected
+current at every instant. The spare is refreshed in a ninth slot, and every
+offset is renewed once per 90 us round.
 
 Block diagram
 -------------
 
 ::
 
-                 VB, VCAS
+                 VB, VDSR, VBB
   IREF --> bls_ref --------------+-------------------------+
               | ICAL             |                         |
               |           bls_sinkarray               bls_tmux
               |           9 x bls_column   OUT[7:0]   bus, line and spare gates,
-              |           (8 and the spare) OUTS       spare park              --> BUS[7:0]
+              |           (8 and the spare) OUTS       replica column PARK     --> BUS[7:0]
               +---------------------------------------> LINE --> ICAL or PAD
-  CLK RST_N TEST BYP CSEL --> bls_sequencer --> SMP[8:0] BYPC[8:0] LSEL[8:0] CALEN PADEN READY
+  CLK RST_N TEST BYP CSEL --> bls_sequencer --> SMP[8:0] BYPC[8:0] LSEL[8:0] CALEN PADEN PRE READY
 
-bls_ref turns IREF into the gate level VB and the cascode level VCAS, and
-copies IREF into ICAL for calibration. bls_sinkarray holds the nine columns.
-bls_tmux routes each column's drain OUT_k to its bus, or to the calibration
-line LINE in its slot, where the spare takes the bus. bls_sequencer is the
-slot counter and mode logic on sg13g2_stdcell.
+bls_ref turns IREF into the gate level VB, the sink drain level VDSR and the
+booster bias VBB, and copies IREF into ICAL for calibration. Its reference
+diode is a column in its calibration state, with the same regulated cascode.
+bls_sinkarray holds the nine columns. bls_tmux routes each column's drain
+OUT_k to its bus, or to the calibration line LINE in its slot, where the spare
+takes the bus. It also holds PARK, a replica column of nine times the sink's
+area on a copy current of its own, on which the spare parks and to which LINE
+is preset. bls_sequencer is the slot counter and mode logic on
+sg13g2_stdcell.
 
-In its slot a column leaves its bus for LINE, SMP_k ties its gate to its drain,
-and the column settles as a diode carrying ICAL. When SMP_k opens, Cc keeps the
-gate voltage against VB. This cancels the threshold and current-factor
-mismatch of the sink at the calibration current.
+In its slot a column leaves its bus for LINE, SMP_k ties its gate to its drain
+through its cascode, and the column settles as a diode carrying ICAL. When
+SMP_k opens, Cc keeps the gate voltage against VB. This cancels the threshold
+and current-factor mismatch of the sink at the calibration current. The
+booster's own offset moves the sink's drain by a few millivolts per column, and
+calibration cancels it too, because it is the same in both states.
 
 Pins
 ----
@@ -78,8 +87,8 @@ Pins
      - high once every column and the spare hold a fresh correction
 
 The sequencer drives the analog blocks through SMP[8:0] (sample), BYPC[8:0]
-(bypass), LSEL[8:0] (line select), CALEN (LINE to ICAL) and PADEN (LINE to
-PAD). Index 8 is the spare. These nets stay inside the IP.
+(bypass), LSEL[8:0] (line select), CALEN (LINE to ICAL), PADEN (LINE to PAD)
+and PRE (LINE to PARK). Index 8 is the spare. These nets stay inside the IP.
 
 Operating conditions
 --------------------
@@ -122,15 +131,23 @@ to 7 and then the spare, so each offset is renewed every 90 us.
    * - Cycle of slot k
      - Action
    * - 0
-     - LSEL_k and CALEN rise at the slot boundary. Column k moves from BUS_k to
-       LINE, and the spare takes BUS_k.
+     - LSEL_k rises at the slot boundary. Column k moves from BUS_k to LINE,
+       and the spare leaves PARK for BUS_k (in slot 8 the spare goes to LINE
+       and no bus changes). PRE is high, so LINE and OUT_k sit on PARK, which
+       takes the charge that OUT_k brings from its bus.
    * - 1 to 7
-     - SMP_k high. Column k is a diode on ICAL, and its gate settles.
+     - PRE falls and SMP_k rises on the same clock edge. The sample switch
+       closes 3 to 6 ns after the preset gate opens, because the column's SMP
+       inverter is slow. Column k is a diode on ICAL, and its gate settles.
    * - 8
      - SMP_k opens at the start of the cycle. The gate voltage is held on Cc.
    * - 9
-     - LSEL_k and CALEN fall. Column k returns to BUS_k, and the spare parks
-       on its unit diode.
+     - LSEL_k falls and PRE rises. Column k returns to BUS_k, and the spare
+       parks on PARK, where ICAL feeds it through LINE.
+
+CALEN is high in every mode except test. PRE is high in cycles 9 and 0 of
+every slot, and in reset, in bypass and in the wait after reset, so the spare
+is fed by ICAL whenever it is parked. PRE is low in test.
 
 After RST_N is released, the sequencer waits 64 cycles with every column in
 bypass, then refreshes columns 0 to 8 in turn. BYPC_k falls as column k's first
@@ -138,7 +155,7 @@ refresh slot opens. READY rises at the boundary after nine complete refresh
 slots in a row. BYP, TEST and CSEL are sampled in cycle 9 and act at a slot
 boundary, 11 to 21 us after the request edge. A reset is asserted without the
 clock, and the outputs take their reset values at once (every column in
-bypass, every switch to the line open).
+bypass, every column's line gate open, CALEN and PRE high).
 
 Operating modes
 ---------------

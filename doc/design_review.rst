@@ -4,7 +4,9 @@ Design review
 The plan was reviewed before design work by reviewers who had only the
 requirements and the plan. A second review of the plan and the specification
 added three cases (S1 to S3). A review of the first circuit added R14 to R18,
-and a review of the change from a keeper to a spare column added R19 to R22.
+a review of the change from a keeper to a spare column added R19 to R22, and
+a review of the drawn circuit and of the regulated-cascode change added R24 to
+R30.
 Each row gives the failing case found, its severity, the fix taken or the
 reason for none, and the test or run that covers it. A part not built yet is
 named as such, and stands in the pending list of the sign-off.
@@ -230,6 +232,78 @@ named as such, and stands in the pending list of the sign-off.
      - model bench, agree_pp 0.095 pp without mismatch and 0.10 to 0.34 pp
        over the samples; design note "First-round corrections in the judged
        round"
+   * - R24
+     - The sinks ran at an inversion coefficient near 5 with 122 to 147 mV on
+       their drains, below saturation, and the plain cascode let the drain move
+       about 10 mV over the bus range. The bus range was 2.70% at typical,
+       2.01% and 3.32% at the two hot crossings at 1.08 V, and the function
+       error 4.29% at fast.
+     - degrades margin
+     - Every column has a regulated cascode. A booster (NMOS pair on ND and
+       VDSR, PMOS mirror, 10 nA tail from VBB) drives the cascode gate, so the
+       sink drain sits at VDSR plus the booster's offset in calibration and in
+       use. The offset is cancelled by calibration because it is the same in
+       both states.
+     - busrange bench, rows bus_range (slow), bus_range_typical,
+       bus_range_fast, bus_range_slow_hot and bus_range_fast_low
+   * - R25
+     - Every served column dipped about 0.3% as SMP_k opened at cycle 8 and
+       stayed low through cycle 9, outside the 2 us that the kick figure
+       judged, because OUT_k coupled into the shared VCAS (0.25 pF).
+     - degrades margin
+     - VCAS is gone. Each cascode gate is local to its column, and VDSR only
+       feeds booster gates. The kick figure judges the whole slot from 200 ns
+       after any handover on the bus, against the level of the column that
+       holds the bus.
+     - array bench, row refresh_kick, and the figure vdsr_move_uv; pytest
+       cases with a late dip in both orders and with a spare at another level
+   * - R26
+     - The drawn array put 19 fF of another column's sink drain and up to
+       3.2 fF of other G nodes on a held G.
+     - degrades margin
+     - Every G line runs between VB and VSS lines in the redrawn array.
+     - crosstalk bench of the sink array (row crosstalk), and the coupling
+       capacitors of the extracted netlist
+   * - R27
+     - A clone under a folder whose path holds a space stopped at once in
+       make with "test: too many arguments".
+     - wrong measurement
+     - Every path in the make rules is quoted, so make all builds there.
+       Sign-off splits the project path at a space, so every make target that
+       runs it stops first with a message that names the space, and the README
+       says so.
+     - make all and make sim in a clone under "/tmp/space test", recorded in
+       the design note "Project path with a space"
+   * - R28
+     - PARK's own copy current cannot hold a parked spare as well as its
+       diode, so both drains lose regulation and the spare lands on its next
+       bus with 7 to 8 fC.
+     - degrades margin
+     - Whenever the spare is parked, PRE and CALEN are high, so ICAL feeds the
+       spare through the preset gate and PARK keeps its own copy current.
+       CALEN is low only in test.
+     - array bench, refresh_kick and handover_step_mv over the whole slot,
+       slot 8 included; seq_bench checks the PRE and CALEN windows
+   * - R29
+     - The preset leaves the gap between PARK and each G_k, about 0.6 fC in
+       the worst column-sample, against 0.3 fC for the 0.1% row.
+     - degrades margin
+     - PARK is three strings of six sink units, nine times the column's
+       area, for 1 mV of sigma. PRE falls and SMP rises on the same edge, and
+       the column's long SMP inverter closes the sample switch 3 to 6 ns after
+       the preset gate opens. VB is decoupled by 6 pF.
+     - array bench over the locked samples at every corner, refresh_kick
+   * - R30
+     - At cycle 9 OUT_k steps from the line to its bus, and the step couples
+       onto the cascode gate and the sink drain, about 1% of the column's
+       current 200 ns later with a 5 nA booster.
+     - degrades margin
+     - The cascode is 0.3 by 0.5 um for a small Cgd, the booster pair on ND
+       is 2 by 2 um for a fast drain node, and the tail runs at 10 nA. A
+       3.5 fF gate capacitor on CG holds the booster loop's phase margin above
+       60 degrees.
+     - array bench, refresh_kick over the whole slot; booster bench, row
+       booster_phase_margin
    * - S1
      - Sigma over the serving columns leaves out the bus held by the keeper,
        which has only mirror accuracy. One bus 4.5% off among eight gives a

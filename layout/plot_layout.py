@@ -1,5 +1,6 @@
 # picture of the drawn array for the documents: the whole array above, its centre at
-# four times the scale below, capacitor plates as outlines so that the devices show
+# four times the scale below, capacitor plates and the Metal3 VSS plane as outlines so that
+# the devices show
 
 import os
 import klayout.db as db
@@ -16,7 +17,7 @@ except NameError:
 
 LYP = os.path.join(os.environ["PDK_ROOT"], "ihp-sg13g2/libs.tech/klayout/tech/sg13g2.lyp")
 SHOWN = {(1, 0), (5, 0), (31, 0), (8, 0), (10, 0), (30, 0), (50, 0), (67, 0), (36, 0), (126, 0)}
-OUTLINED = {(67, 0), (36, 0), (126, 0)}
+OUTLINED = {(67, 0), (36, 0), (126, 0), (30, 0)}
 WIDTH = 2000
 
 

@@ -20,8 +20,11 @@ build/netlist/bls_sinkarray.spice: build/netlist/bls_column.spice spice/bls_sink
 doc/bls_sinkarray_layout.png: layout/plot_layout.py build/layout/bls_sinkarray.gds
 	$(layout_klayout) -rd gds=build/layout/bls_sinkarray.gds -rd out=$@ -r $<
 
-# the pedestal bench of signoff/bls_sinkarray.toml, typed out by its generator
+# the pedestal and crosstalk benches of signoff/bls_sinkarray.toml, typed out by their generators
 benches/pedestal.sp: benches/gen_pedestal.tcl
 	tclsh $<
 
-layout: benches/pedestal.sp
+benches/crosstalk.sp: benches/gen_crosstalk.tcl
+	tclsh $<
+
+layout: benches/pedestal.sp benches/crosstalk.sp

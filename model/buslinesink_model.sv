@@ -14,7 +14,7 @@
 module buslinesink_model #(
   parameter real STEP_NS = 10.0
 ) (
-  input  wire [29:0] control,
+  input  wire [30:0] control,
   input  real        iref,
   input  real        vbus [0:7],
   input  real        vpad,

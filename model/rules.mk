@@ -14,7 +14,7 @@ model-sweep: build/model/sweep.txt
 model-hold: build/model/hold.txt
 
 # parameters of the typical corner, from the model bench's own block run
-model-params:
+model-params: signoff-path
 	signoff sim signoff/buslinesink.toml model --corner typical --samples 0 --out build/model/run
 	sed '1s|.*|# fitted by benches/model_fit.py in the model bench at the typical corner (make model-params)|' \
 	    build/model/run/spec/model/typical/model.params > model/typical.params

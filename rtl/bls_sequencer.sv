@@ -18,7 +18,7 @@ module bls_clock_gate (
 endmodule
 
 
-module bls_sequencer (input wire [6:0] in, output wire [29:0] out);
+module bls_sequencer (input wire [6:0] in, output wire [30:0] out);
 
   localparam int COLUMNS = 9;
   localparam int SPARE   = COLUMNS - 1;
@@ -73,6 +73,8 @@ module bls_sequencer (input wire [6:0] in, output wire [29:0] out);
   logic [3:0] cycle;
   logic [3:0] column;
   state_t     state;
+  state_t     state_next;
+  logic [3:0] column_next;
   logic [4:0] request_meta;
   logic [4:0] request;
   wire  [COLUMNS-1:0] smp;
@@ -81,29 +83,43 @@ module bls_sequencer (input wire [6:0] in, output wire [29:0] out);
   logic       calen;
   logic       paden;
   logic       ready;
+  logic       pre;
 
   wire       core_reset_n   = release_sync[1];
   wire       test_request   = request[0];
   wire       bypass_request = request[1];
   wire [2:0] test_column    = request[4:2];
 
-  wire slot_end = cycle == step(9);
+  wire slot_end    = cycle == step(9);
+  wire test_change = slot_end && (state == TEST) != (state_next == TEST);
+
+  // cycles 8 and 9, the only codes with the top bit set
+  wire slot_closing = cycle[3];
 
   // clock gates
+  // the sample clock also runs at the edge into cycle 9 and at a boundary into
+  // or out of test, for the line preset; the sample registers skip those edges
   wire slot_clock;
   wire select_clock;
   wire sample_clock;
 
   wire slot_gate   = slot_end || !core_reset_n;
-  wire select_gate = slot_end || cycle == step(8);
-  wire sample_gate = state == REFRESH && (cycle == step(0) || cycle == step(7));
+  wire select_gate = slot_closing;
+  wire sample_gate = state == REFRESH && (cycle == step(0) || cycle == step(7) || cycle == step(8))
+                  || test_change;
 
   bls_clock_gate slot_gate_cell   (.CLK(clock), .GATE(slot_gate),   .GCLK(slot_clock));
   bls_clock_gate select_gate_cell (.CLK(clock), .GATE(select_gate), .GCLK(select_clock));
   bls_clock_gate sample_gate_cell (.CLK(clock), .GATE(sample_gate), .GCLK(sample_clock));
 
   // reset release
-  always_ff @(posedge slot_clock or negedge reset_n)
+  // its gate shuts once the core leaves reset, so the synchroniser takes no
+  // clock in operation
+  wire release_clock;
+
+  bls_clock_gate release_gate_cell (.CLK(slot_clock), .GATE(!core_reset_n), .GCLK(release_clock));
+
+  always_ff @(posedge release_clock or negedge reset_n)
     if (!reset_n)
       release_sync <= '0;
     else
@@ -119,9 +135,6 @@ module bls_sequencer (input wire [6:0] in, output wire [29:0] out);
       cycle <= step_after(cycle);
 
   // next slot
-  state_t     state_next;
-  logic [3:0] column_next;
-
   always_comb begin
     if (state == SETTLE && column != 4'd6)
       state_next = SETTLE;
@@ -192,16 +205,42 @@ module bls_sequencer (input wire [6:0] in, output wire [29:0] out);
       lsel_next = '0;
   end
 
-  always_ff @(posedge select_clock or negedge core_reset_n)
-    if (!core_reset_n) begin
+  // request sampling, edge into cycle 9
+  // the first stage has a gate of its own so that it takes no clock at the
+  // boundary, where its sample would go unused
+  wire request_clock;
+
+  bls_clock_gate request_gate_cell (.CLK(select_clock), .GATE(!slot_end), .GCLK(request_clock));
+
+  always_ff @(posedge request_clock or negedge core_reset_n)
+    if (!core_reset_n)
       request_meta <= '0;
-      calen        <= 1'b0;
-      paden        <= 1'b0;
-    end else begin
+    else
       request_meta <= request_async;
-      calen        <= slot_end && state_next == REFRESH;
-      paden        <= slot_end ? state_next == TEST : state == TEST && test_request;
+
+  // calibration and pad enables
+  // they change only around test, so their gate opens in test and in the slot
+  // before it, and refresh gives them no clock
+  wire test_clock;
+  wire test_gate = state == TEST || state_next == TEST;
+
+  bls_clock_gate test_gate_cell (.CLK(select_clock), .GATE(test_gate), .GCLK(test_clock));
+
+  always_ff @(posedge test_clock or negedge core_reset_n)
+    if (!core_reset_n) begin
+      calen <= 1'b1;
+      paden <= 1'b0;
+    end else begin
+      calen <= slot_end ? state_next != TEST : state != TEST;
+      paden <= slot_end ? state_next == TEST : state == TEST && test_request;
     end
+
+  // line preset, cycles 9 and 0
+  always_ff @(posedge sample_clock or negedge core_reset_n)
+    if (!core_reset_n)
+      pre <= 1'b1;
+    else
+      pre <= slot_end ? state_next != TEST : slot_closing;
 
   // column groups
   // each group of three columns has its own gates off the select and sample
@@ -212,7 +251,7 @@ module bls_sequencer (input wire [6:0] in, output wire [29:0] out);
     wire select_group_clock;
     wire sample_group_clock;
     wire select_group_gate = lsel[group*GROUP +: GROUP] != '0 || lsel_target[group*GROUP +: GROUP] != '0;
-    wire sample_group_gate = column >= group * GROUP && column < (group + 1) * GROUP;
+    wire sample_group_gate = column >= group * GROUP && column < (group + 1) * GROUP && !slot_closing;
 
     logic [GROUP-1:0] lsel_group;
     logic [GROUP-1:0] smp_group;
@@ -241,6 +280,6 @@ module bls_sequencer (input wire [6:0] in, output wire [29:0] out);
     assign smp[group*GROUP +: GROUP]  = smp_group;
   end
 
-  assign out = {ready, paden, calen, lsel, bypc, smp};
+  assign out = {pre, ready, paden, calen, lsel, bypc, smp};
 
 endmodule

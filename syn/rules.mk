@@ -10,7 +10,7 @@ build/rtl/bls_sequencer.vvp: rtl/bls_sequencer.sv
 
 build/rtl/bls_sequencer_vvp.inc: build/rtl/bls_sequencer.vvp FORCE
 	@rm -f $@
-	test -r $(abspath $<)
+	test -r "$(abspath $<)"
 	echo '.model sequencer_logic d_cosim simulation="ivlng" sim_args=["$(abspath $<)"]' > $@
 
 .PHONY: FORCE

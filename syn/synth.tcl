@@ -56,7 +56,7 @@ foreach group {smp bypc lsel} {
         lappend outputs $group$k
     }
 }
-lappend outputs calen paden ready
+lappend outputs calen paden ready pre
 
 yosys splitnets -ports -format _
 yosys rename -hide w:*

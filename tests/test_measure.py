@@ -401,7 +401,7 @@ def test_worst_error_by_magnitude(tmp_path, sign):
 def test_settle_excursion_by_magnitude(tmp_path, sign):
     rises = schedule()
     boundary = rise_time(2, 3)
-    peaks = [boundary + 0.5e-6, boundary + 1.5e-6, boundary + 3e-6, rise_time(1, 3) + 0.5e-6]
+    peaks = [boundary + 0.5e-6, boundary + 1.5e-6, rise_time(3, 3) + 3e-6, rise_time(1, 3) + 0.5e-6]
     averaging = [peak + offset for peak in peaks for offset in (-50e-9, 50e-9)]
     time = time_grid(rises, peaks + averaging)
     currents = [np.full_like(time, REF) for _ in range(BUSES)]
@@ -410,7 +410,7 @@ def test_settle_excursion_by_magnitude(tmp_path, sign):
     currents[6] += triangle(time, peaks[0], 0.4e-6, sign * 0.8e-2 * REF)
     currents[1] -= triangle(time, peaks[1], 0.4e-6, sign * 0.5e-2 * REF)
 
-    # left out: past the window, round 1
+    # left out: rounds 3 and 1
     currents[5] += triangle(time, peaks[2], 0.4e-6, 4e-2 * REF)
     currents[6] -= triangle(time, peaks[3], 0.4e-6, 6e-2 * REF)
 
@@ -420,6 +420,77 @@ def test_settle_excursion_by_magnitude(tmp_path, sign):
     # peak of the 100 ns running mean of a triangle with 0.4 us sides
     assert values["settle_excursion_pct"] == pytest.approx(0.8 * (1 - 0.05 / 0.8), rel=1e-6)
     assert values["worst_err_pct"] == pytest.approx(0.0, abs=1e-9)
+
+
+# late dips and the column's own level
+
+def late_dip_case(path, order):
+    rises = schedule()
+    # a dip in cycles 8 and 9 of slot 5 on bus 2, and one on bus 6 that starts 300 ns
+    # after column 6 takes its bus back at the end of slot 6
+    first = rise_time(2, 5) + 8.6e-6
+    second = rise_time(2, 6) + SELECT + EDGE + 700e-9
+    depths = (0.3e-2, 0.2e-2) if order == "dip_first_larger" else (0.2e-2, 0.3e-2)
+    extra = [peak + offset for peak in (first, second) for offset in (-50e-9, 0, 50e-9)]
+    time = time_grid(rises, extra)
+    currents = [np.full_like(time, REF) for _ in range(BUSES)]
+    currents[2] -= triangle(time, first, 0.4e-6, depths[0] * REF)
+    currents[6] -= triangle(time, second, 0.4e-6, depths[1] * REF)
+    return write_raw(path, array_vectors(time, rises, currents))
+
+
+@pytest.mark.parametrize("order", ["dip_first_larger", "dip_second_larger"])
+def test_late_dip_counts(tmp_path, order):
+    values = figures(run("array", late_dip_case(tmp_path / "late_dip.raw", order)))
+
+    assert values["settle_excursion_pct"] == pytest.approx(0.3 * (1 - 0.05 / 0.8), rel=1e-6)
+
+
+def test_spare_level_is_no_kick(tmp_path):
+    rises = schedule()
+    time = time_grid(rises)
+
+    # the spare sits 0.5% above every column, a corrected spread and not a kick
+    currents = []
+    for bus in range(BUSES):
+        selected = select_wave(time, rises[bus]) > VDD / 2
+        currents.append(np.where(selected, 1.005 * REF, REF))
+    values = figures(run("array", write_raw(tmp_path / "spare.raw", array_vectors(time, rises, currents))))
+
+    assert values["settle_excursion_pct"] == pytest.approx(0.0, abs=1e-9)
+    assert values["worst_err_pct"] == pytest.approx(0.5, rel=1e-6)
+
+
+def vdsr_case(path, order):
+    rises = schedule()
+    # a 30 uV step in slot 2 and a 50 uV bump in slot 6 of the judged round, or the reverse
+    step_at, bump_at = rise_time(2, 2) + 4e-6, rise_time(2, 6) + 5e-6
+    sizes = (30e-6, 50e-6) if order == "step_smaller" else (50e-6, 30e-6)
+    time = time_grid(rises, [bump_at + offset for offset in (-50e-9, 0, 50e-9)])
+    vdsr = 0.2 + np.where((time > step_at) & (time < rise_time(2, 3)), sizes[0], 0.0)
+    vdsr += triangle(time, bump_at, 1e-6, sizes[1])
+    currents = [np.full_like(time, REF) for _ in range(BUSES)]
+    vectors = array_vectors(time, rises, currents)
+    vectors["v(xdut.vdsr)"] = vdsr
+    return write_raw(path, vectors)
+
+
+@pytest.mark.parametrize("order", ["step_smaller", "step_larger"])
+def test_vdsr_swing_in_a_slot(tmp_path, order):
+    raw = vdsr_case(tmp_path / "vdsr.raw", order)
+    values = figures(run("array", raw, "--vdsr", "v(xdut.vdsr)"))
+
+    # a 100 ns mean of a triangle with 1 us sides peaks at 1 - 0.05 / 2 of its height
+    expected = 50.0 if order == "step_larger" else 50.0 * (1 - 0.05 / 2)
+    assert values["vdsr_move_uv"] == pytest.approx(max(30.0, expected), rel=1e-6)
+
+
+def test_vdsr_vector_missing(tmp_path):
+    rises = schedule()
+    time = time_grid(rises)
+    raw = write_raw(tmp_path / "novdsr.raw",
+                    array_vectors(time, rises, [np.full_like(time, REF)] * BUSES))
+    assert "v(xdut.vdsr)" in failed(run("array", raw, "--vdsr", "v(xdut.vdsr)"))
 
 
 # spare handover

@@ -19,3 +19,6 @@ The sink drain voltage is now 147 mV at slow, 130 mV at typical and 129 mV at
 fast (bypass_level bench, signoff sim, extracted array), inside the 80 to
 150 mV of the budget, and busrange at slow gives 1.54%. The start-up times,
 the copy and the aid's leak moved by less than 1 us, 0.03% and 0.01 pA.
+
+This note concerns the plain cascode on the shared VCAS, which the regulated
+cascode of every column (design review, R24 and R25) has replaced.

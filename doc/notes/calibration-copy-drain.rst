@@ -19,3 +19,6 @@ device (mcp3, gate on IREF) between its cascode and the PMOS mirror, so both
 cascode drains sit at VB. ICAL is then within 0.07% of the reference at the
 three corners (bypass_level bench, plain ngspice, schematic bls_ref with the
 extracted sink array). IREF rises by one cascode gate voltage, to 0.44 to 0.74 V.
+
+This note concerns the plain cascode on the shared VCAS, which the regulated
+cascode of every column (design review, R24 and R25) has replaced.

@@ -11,3 +11,6 @@ at the fast corner and 0.39 V at the slow one, and the cascode keeps about
 4 UT at the fast corner. At 100 nA this device is in moderate inversion (slope
 factor near 3 at the operating point), which also lowers the current error per
 millivolt of held offset.
+
+This note concerns the plain cascode on the shared VCAS, which the regulated
+cascode of every column (design review, R24 and R25) has replaced.

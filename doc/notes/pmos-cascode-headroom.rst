@@ -10,3 +10,6 @@ The mirror is now a wide-swing cascode. Both PMOS cascodes take their gate from
 pv, the PMOS diode of the VCAS branch, which sits one small-W/L VSG below VDD.
 The mirror devices then keep about 0.1 V across them and the copy drain sits
 near 0.59 V at the slow corner.
+
+This note concerns the plain cascode on the shared VCAS, which the regulated
+cascode of every column (design review, R24 and R25) has replaced.

@@ -28,3 +28,6 @@ Attempts, all on the array bench at the typical corner, schematic:
 
 The item stays open. Ways not yet tried are a small compensating capacitor
 driven by CALEN onto LINE, and a larger VB capacitor with a start-up aid.
+
+This note concerns the plain cascode on the shared VCAS, which the regulated
+cascode of every column (design review, R24 and R25) has replaced.

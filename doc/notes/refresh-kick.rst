@@ -16,3 +16,6 @@ LSEL, lets it draw from a PMOS diode whenever no slot is open, so its drain
 never collapses. The replica is a plain diode with no cascode. VCAS and the
 PMOS bias pv were given decoupling capacitors. The same hold run then gives
 0.01 to 0.17% at the slow and fast corners.
+
+This note concerns the plain cascode on the shared VCAS, which the regulated
+cascode of every column (design review, R24 and R25) has replaced.

@@ -23,8 +23,13 @@ timing checked is that of the RTL:
      - at the edge into cycle 1 of a refresh slot
      - at the edge into cycle 8, after seven cycles
    * - CALEN
-     - with LSEL_k in a refresh slot
-     - with LSEL_k
+     - at reset, and at the boundary out of a test slot
+     - at the boundary into a test slot
+   * - PRE
+     - at reset, at the edge into cycle 9 of a refresh slot, and at the
+       boundary out of a test slot
+     - with SMP_k at the edge into cycle 1, and at the boundary into a test
+       slot
    * - PADEN
      - with LSEL_k in a test slot
      - at the edge into cycle 9 of the last test slot
@@ -38,7 +43,8 @@ timing checked is that of the RTL:
 Refresh runs through columns 0 to 8 and starts again at column 0 after every
 bypass or test slot. A refresh slot counts towards READY only if its SMP ran
 the full seven cycles. At most one LSEL is high at any instant, SMP_k is never
-high without LSEL_k, and CALEN and PADEN are never high together.
+high without LSEL_k, CALEN and PADEN are never high together, and PRE is
+never high with an SMP or with PADEN.
 
 Requests
 --------
@@ -90,7 +96,7 @@ Reset test
 
 The reset test (seq_reset) holds CLK low and the other inputs idle, starts
 RST_N at 1 in one instance and at x in a second, drops both at 100 ns and
-checks the 30 outputs of each 1 ns later. It runs on the synthesised netlist
+checks the 31 outputs of each 1 ns later. It runs on the synthesised netlist
 with the kit's cell models and on the RTL compiled with SYNTHESIS defined, so
 that neither run sees the RTL's 1 ps reset delay. Its figure is the number of
 unknown output bits summed over both runs. The test fails if the netlist is
@@ -126,8 +132,6 @@ bench run in Icarus on copies of the RTL with one change each, with the first
      - failures = 7893
    * - LSEL kept high through cycle 9
      - failures = 2404
-   * - CALEN high through cycle 9
-     - failures = 1110
    * - the spare's slot repeated in place of the wrap to column 0
      - failures = 650
    * - BYPC set one slot before the bypass slot

@@ -12,7 +12,7 @@ The flow takes the project's netlist (build/syn/bls_sequencer.v) and does not
 synthesise the RTL itself. The platform lists sg13g2_lgcp_1 as dont_use, so
 its own synthesis would build the clock gate model as a latch and an AND gate.
 The project's synthesis keeps the model as a black box and maps it to the kit
-cell. The netlist holds 239 cells, of which 52 are flip-flops and 10 are clock
+cell. The netlist holds 249 cells, of which 53 are flip-flops and 13 are clock
 gates.
 
 Constraints
@@ -27,7 +27,7 @@ Constraints
      - 1000 ns, uncertainty 0.2 ns for setup and 0.05 ns for hold
    * - on-chip variation
      - set_timing_derate -early 0.95 and -late 1.05, cells and nets, clock and data
-   * - outputs, out[29:0]
+   * - outputs, out[30:0]
      - 100 ns before the next edge (-max 100, -min 0), counted from the
        registers' mean clock arrival once the tree is built, 10 fF load
    * - reset and requests, in[6:1]

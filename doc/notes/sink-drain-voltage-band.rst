@@ -14,3 +14,6 @@ millivolts higher than the reference, at about 0.5% per millivolt. The VCAS
 diode (0.15/46 um with a twelve-unit copy) puts the sinks at 129 to 137 mV in
 use and 122 to 133 mV in the reference, which keeps 162 mV of cascode headroom
 at the fast corner and leaves the bypass mean 0.5 to 2.4% above the reference.
+
+This note concerns the plain cascode on the shared VCAS, which the regulated
+cascode of every column (design review, R24 and R25) has replaced.

@@ -13,3 +13,6 @@ The VCAS diode was lengthened to 45 um, which puts the sinks at 150 to 190 mV
 across the corners, and the cascodes were lengthened to 4 um. The same
 operating points give 0.5 nA between 0.3 and 0.6 V at the fast corner, and the
 busrange bench gives 0.9% at the slow corner (schematic).
+
+This note concerns the plain cascode on the shared VCAS, which the regulated
+cascode of every column (design review, R24 and R25) has replaced.

@@ -26,3 +26,6 @@ comes from two readings at 0.6 V, and its resistance from a third at 0.45 V
 with the droop taken out. It reads 197 MOhm at typical, and the spare's
 readings agree with the transistors as the columns' do (agree_pp 0.095 pp
 without mismatch).
+
+This note concerns the plain cascode on the shared VCAS, which the regulated
+cascode of every column (design review, R24 and R25) has replaced.

@@ -10,3 +10,6 @@ bls_ref were run in plain ngspice on the schematic.
 The copy is now twelve units in series. The VCAS diode was lengthened from
 28 to 46 um to keep the sink VDS in its band. The branch then takes 36 to 40 nA
 and bls_ref draws 336 to 342 nA in all, reference included.
+
+This note concerns the plain cascode on the shared VCAS, which the regulated
+cascode of every column (design review, R24 and R25) has replaced.

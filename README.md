@@ -2,43 +2,47 @@
 
 buslinesink is an eight-column bias array for the column buses of a low-power
 image sensor, on IHP SG13G2 (sg13_lv MOS and cap_cmim, 1.08 to 1.32 V, 0 to
-70 C, 1 MHz clock). Each column sinks 100 nA from its bus through a cascoded
-NMOS in weak to moderate inversion. The sink gate sits behind a 2.2 pF coupling
-capacitor that holds a per-column offset, found by auto-zeroing the column
-against one 100 nA reference in its own 10 us slot. This is the sampled-capacitor
-form of floating-gate mismatch trim in a subthreshold mirror. It cancels
-threshold and I0 mismatch at the calibration current. The main figure is the
-column-to-column current spread after correction, over all eight buses.
+70 C, 1 MHz clock). Each column sinks 100 nA from its bus through an NMOS in
+weak to moderate inversion under a regulated cascode: a booster in the column
+holds the sink's drain at one shared level VDSR, in calibration and in use. The
+sink gate sits behind a 2.2 pF coupling capacitor that holds a per-column
+offset, found by auto-zeroing the column against one 100 nA reference in its
+own 10 us slot. This is the sampled-capacitor form of floating-gate mismatch
+trim in a subthreshold mirror. It cancels threshold and I0 mismatch at the
+calibration current. The main figure is the column-to-column current spread
+after correction, over all eight buses.
 
 ```
-                 VB, VCAS
+                 VB, VDSR, VBB
  IREF --> bls_ref --------------+-------------------------+
              | ICAL             |                         |
              |           bls_sinkarray               bls_tmux
              |           9 x bls_column   OUT[7:0]   bus, line and spare gates,
-             |           (8 and the spare) OUTS       spare park              --> BUS[7:0]
+             |           (8 and the spare) OUTS       replica column PARK     --> BUS[7:0]
              +---------------------------------------> LINE --> ICAL or PAD
- CLK RST_N TEST BYP CSEL --> bls_sequencer --> SMP[8:0] BYPC[8:0] LSEL[8:0] CALEN PADEN READY
+ CLK RST_N TEST BYP CSEL --> bls_sequencer --> SMP[8:0] BYPC[8:0] LSEL[8:0] CALEN PADEN PRE READY
 ```
 
 During slot k the column leaves its bus for the calibration line, its gate is
-tied to its drain, and the column settles as a diode carrying ICAL, a copy of the
-reference. When SMP_k opens the gate voltage stays on Cc. A ninth column of the
-same design, the spare, serves BUS_k while column k is away, so every bus
-carries a corrected current at every instant. The spare is refreshed in a
-ninth slot of its own, in which every column serves its own bus. A round is
-therefore nine slots, and each held offset is renewed every 90 us rather than
-the 80 us of eight slots. No row names the renewal time, and the longest hold
-in a round (83 us) stays inside the 100 us that the hold row judges. Between
-its slots the spare parks on a unit diode fed by a copy current, near the
-calibration level.
+tied to its drain, and the column settles as a diode carrying ICAL, a copy of
+the reference. When SMP_k opens the gate voltage stays on Cc. A ninth column of
+the same design, the spare, serves BUS_k while column k is away, so every bus
+carries a corrected current at every instant. The spare is refreshed in a ninth
+slot of its own, in which every column serves its own bus. A round is therefore
+nine slots, and each held offset is renewed every 90 us rather than the 80 us
+of eight slots. No row names the renewal time, and the longest hold in a round
+(83 us) stays inside the 100 us that the hold row judges. Between its slots the
+spare parks on PARK, a replica column on a copy current of its own. PRE joins
+LINE to PARK in the first and last cycle of every slot, so the charge that a
+column brings from its bus goes to PARK rather than to its held gate, and ICAL
+feeds the parked spare.
 
 ## Blocks
 
 | cell | form | file |
 |---|---|---|
 | bls_ref | xschem schematic | xschem/bls_ref.sch |
-| bls_column | xschem schematic | xschem/bls_column.sch |
+| bls_column | xschem schematic (its booster loop is opened for the booster bench by benches/gen_booster_open.tcl) | xschem/bls_column.sch |
 | bls_tmux | xschem schematic, typed out by xschem/gen_tmux.tcl | xschem/bls_tmux.sch |
 | bls_pixel | xschem schematic (bench load and test vehicle) | xschem/bls_pixel.sch |
 | bls_sinkarray | SPICE, typed out by spice/gen_sinkarray.tcl; layout drawn by layout/bls_sinkarray.py | spice/bls_sinkarray.spice |
