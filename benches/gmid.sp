@@ -25,5 +25,13 @@ let slope_n = 1 / (v(ut)[0] * gm_id_weak)
 let ratio = gm_id / gm_id_weak
 let inversion_coefficient = ((2 / ratio - 1)^2 - 1) / 4
 print slope_n inversion_coefficient
+
+* drain sensitivity at 100 nA with the drain near VDSR
+meas dc vg_100n find v(g) when drain=100n
+alter vg dc = vg_100n
+dc vd 0.15 0.25 1m
+let drain_d = -i(vd)
+let sensitivity = deriv(ln(drain_d)) * 100 / 1000
+meas dc drain_sens_pct_per_mv find sensitivity at=0.2
 .endc
 .end

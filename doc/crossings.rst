@@ -7,12 +7,13 @@ each block also ran where the allowed ranges cross: slow process at 1.08 V and
 70 C, fast process at 1.08 V and 70 C, and each process with the passives at
 the opposite extreme (corners slow_bcs and fast_wcs of
 signoff/crossings/passives.toml). The slow corner itself is the slow and cold
-case. Every run is one `signoff sim` of commit bcec608 or later with
-``--samples 0``, with bls_sinkarray from its extracted layout and bls_ref,
-bls_tmux and bls_pixel from their schematics. The hold bench runs at 70 C at
-every process, as its row does.
+case. Every run is one `signoff sim` of commit 4093d56 with ``--samples 0``,
+with bls_sinkarray from its extracted layout and bls_ref, bls_tmux and
+bls_pixel from their schematics. The hold bench runs at 70 C at every process,
+as its row does, so its slow and cold case is the slow and hot one.
 
-Commands (BENCH is startup, busrange, settle, hold, testpad, noise or loop):
+Commands (BENCH is startup, busrange, settle, hold, testpad, noise, loop,
+booster or bypass_level):
 
 .. list-table::
    :header-rows: 1
@@ -45,73 +46,108 @@ Figures, with the limit of the row that the figure serves:
      - fast, wcs
      - Met
    * - startup.time_us (40, own row)
-     - 15.9
-     - 23.6
-     - 20.5
-     - 19.5
-     - 27.7
+     - 25.2
+     - 30.4
+     - 23.9
+     - 25.2
+     - 27.6
      - yes
    * - busrange.delta_pct (2)
-     - 1.54
-     - 3.32
-     - 2.01
-     - 1.52
-     - 3.38
-     - no, at 70 C
+     - 0.016
+     - 0.060
+     - 0.030
+     - 0.019
+     - 0.078
+     - yes
    * - settle.error_pct (0.5)
-     - 0.022
-     - 0.094
+     - 0.014
+     - 0.033
+     - 0.0099
      - 0.015
-     - 0.027
-     - 0.085
+     - 0.019
      - yes
    * - settle.bus_error_pct (0.5, own row)
-     - 0.0018
-     - 0.010
-     - 0.0015
-     - 0.0022
+     - 0.0013
      - 0.0063
+     - 0.00069
+     - 0.0016
+     - 0.0026
      - yes
-   * - hold.drift_pct at 70 C (1)
-     - 0.061
-     - 0.267
-     - 0.061
-     - 0.042
-     - 0.100
+   * - hold.drift_pct at 70 C, bus 0.3 and 0.8 V (1)
+     - 0.056
+     - 0.280
+     - 0.056
+     - 0.067
+     - 0.146
      - yes
    * - testpad.error_pct (1)
-     - 0.140
-     - 0.120
-     - 0.067
-     - 0.149
-     - 0.121
+     - 0.014
+     - 0.011
+     - 0.0098
+     - 0.016
+     - 0.0099
      - yes
    * - noise.held_noise_pct (0.2, own row, estimate)
-     - 0.090
-     - 0.083
-     - 0.084
-     - 0.098
-     - 0.077
+     - 0.100
+     - 0.106
+     - 0.094
+     - 0.108
+     - 0.097
      - yes
    * - loop.phase_margin_deg (at least 60, own row)
-     - 97.8
-     - 98.4
-     - 97.0
-     - 99.1
-     - 97.3
+     - 95.0
+     - 95.6
+     - 94.7
+     - 95.8
+     - 94.9
+     - yes
+   * - booster.phase_margin_deg (at least 60, own row)
+     - 69.0
+     - 66.6
+     - 68.1
+     - 69.0
+     - 66.3
+     - yes
+   * - bypass_level.ical_err_pct (1, own row)
+     - 0.068
+     - 0.347
+     - 0.062
+     - 0.068
+     - 0.235
+     - yes
+   * - bypass_level.nd_match_mv (0.5, own row)
+     - 0.24
+     - 0.29
+     - 0.46
+     - 0.24
+     - 0.25
+     - yes
+   * - bypass_level.headroom_mv (at least 50, own row)
+     - 215
+     - 95
+     - 159
+     - 215
+     - 93
+     - yes
+   * - bypass_level.vdsr_mv (at most 250, own row)
+     - 216
+     - 173
+     - 244
+     - 216
+     - 175
+     - yes
+   * - bypass_level.supply_na (350, own row)
+     - 338
+     - 344
+     - 340
+     - 338
+     - 344
      - yes
 
-The bus range is missed wherever the sinks run hot. At 70 C a sink at about
-130 mV of drain voltage is only 4.4 thermal voltages into saturation, and the
-cascode lets its drain move by about 10 mV as the bus goes from 0.3 to 0.8 V.
-The drain voltage cannot rise at the fast process, where the cascode needs
-its headroom in calibration (161 mV against 148 mV). The two hot cases at
-1.08 V stand as rows of the project's own (bus_range_slow_hot and
-bus_range_fast_low), unmet and pending with their figures, and the fast case
-with wcs passives is listed beside them. The same mechanism puts the typical
-corner, which no bus-range row names, at 2.7%.
-
-The noise figures come from the noise bench after its gm/ID read was moved
-off the first point of its sweep. At slow_bcs that first point had landed off
-the curve and read 2.8 /V instead of 10.5 /V, which would have cut the
-estimate to a quarter.
+Every block meets its rows at every crossing. The regulated cascode holds the
+sink drain at VDSR at the two hot cases at 1.08 V, where the plain cascode had
+missed the bus range (2.01% and 3.32%), so the bus range now stays under 0.08%.
+The closest margins are the cascode's room in calibration at the fast process
+(93 to 95 mV against 50 mV), VDSR at slow process and 70 C (244 mV against
+250 mV) and the sink drain match there (0.46 mV against 0.5 mV), which rise
+with temperature because VDSR does.

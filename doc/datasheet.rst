@@ -175,7 +175,7 @@ Operating modes
    * - bypass
      - BYP high
      - Every gate is tied to VB, so every bus carries a plain mirror of IREF
-       (mean within 3.9% of IREF at every corner). READY is low. On exit the
+       (mean within 0.33% of IREF at every corner without mismatch). READY is low. On exit the
        refresh starts again at column 0, and READY returns after nine slots.
    * - test
      - TEST high, CSEL selects a column
@@ -186,23 +186,23 @@ Operating modes
        PADEN is high and no column is on LINE.
 
 A held offset droops once the refresh stops. At typical the model of the
-array puts the mean bus current 1.27% lower after 1 ms of test mode (`make
-model-hold`, below). The droop of a gate is faster at 70 C, so a
-corrected-mode pad reading should be taken within 100 us of entering test
-mode, where the hold row keeps the drift under 1% (0.16% at worst, fast and
-70 C).
+array puts the mean bus current 2.7% lower after 1 ms of test mode (`make
+model-hold`, below). A corrected-mode pad reading should be taken within
+100 us of entering test mode, where the hold row keeps the drift under 1%
+(0.18% at worst, fast and 70 C).
 
 Results
 -------
 
-The figures come from the CI run of commit 97af5b7 (`.ci/run` in a clean clone,
-`signoff run signoff/buslinesink.toml`), and the run of commit 0145299 gave
-the same figures. The sink array is simulated from its
-extracted layout, and bls_ref, bls_tmux and bls_pixel from their schematics
-with estimated wire loads, so each figure below is labelled extracted array.
-Figures labelled model come from the real-number model with its parameters
-fitted in the same run. Worst is over the corners that each row names, and
-over the eight fixed-seed mismatch samples where the row has them.
+The figures come from one whole sign-off run of commit 4093d56
+(`signoff run signoff/buslinesink.toml`, 23 minutes on eight cores), whose
+circuits and benches the documented commit keeps. The sink array is simulated
+from its extracted layout, and bls_ref, bls_tmux and bls_pixel from their
+schematics with estimated wire loads, so each figure below is labelled
+extracted array. Figures labelled model come from the real-number model with
+its parameters fitted in the same run. Where a row has mismatch samples, the
+range over the eight fixed-seed samples is given beside the nominal run, which
+has no mismatch.
 
 .. list-table::
    :header-rows: 1
@@ -214,102 +214,153 @@ over the eight fixed-seed mismatch samples where the row has them.
      - slow
      - fast
      - Source
-   * - Column current error after the first round (function)
+   * - Column current error after the first round, nominal (function)
      - at most 5%
-     - 2.06%
+     - 0.22%
+     - 0.12%
      - 0.30%
-     - 4.29%
+     - extracted array
+   * - Column current error after the first round, eight samples
+     - 
+     - 0.81 to 5.34%
+     - 0.78 to 5.80%
+     - 0.63 to 4.66%
      - extracted array
    * - Corrected sigma, eight samples (sigma_corrected)
      - at most 1.5%, stretch 0.7%
-     - 0.16 to 0.46%
-     - 0.10 to 0.35%
-     - 0.20 to 0.54%
+     - 0.085 to 0.19%
+     - 0.093 to 0.21%
+     - 0.086 to 0.20%
      - extracted array
    * - Bypass sigma, eight samples
      - 
-     - 1.95 to 5.68%
-     - 2.43 to 6.67%
-     - 1.58 to 4.86%
+     - 2.10 to 4.48%
+     - 2.57 to 4.98%
+     - 1.71 to 3.79%
      - extracted array
    * - Bypass over corrected sigma (sigma_ratio)
      - at least 5
-     - 11.8 to 26.4
-     - 
-     - 
+     - 20.2 to 30.8
+     - 22.6 to 32.6
+     - 16.3 to 25.0
      - extracted array
-   * - Mean bypass current against IREF (bypass_level)
+   * - Mean bypass current against IREF, nominal (bypass_level)
      - at most 5%
-     - 1.71%
-     - 0.05%
-     - 3.93%
+     - 0.33%
+     - 0.26%
+     - 0.12%
      - extracted array
    * - Drift over a 100 us hold at 70 C, bus at 0.3 and 0.8 V (hold_drift)
      - at most 1%
      - 
-     - 0.06%
-     - 0.16%
+     - 0.056%
+     - 0.18%
      - extracted array
-   * - Current change, bus 0.3 to 0.8 V (bus_range)
+   * - Current change, bus 0.3 to 0.8 V (bus_range and own rows)
      - at most 2%
-     - 
-     - 1.54%
-     - 
+     - 0.017%
+     - 0.016%
+     - 0.078%
      - extracted array
    * - Sink current settling in 10 us (settling)
      - at most 0.5%
-     - 0.050%
      - 0.023%
-     - 0.093%
+     - 0.014%
+     - 0.022%
+     - extracted array
+   * - Bus voltage settling in 10 us (bus_settling)
+     - at most 0.5%
+     - 0.0032%
+     - 0.0013%
+     - 0.0032%
      - extracted array
    * - Test pad against normal mode (test_pad)
      - at most 1%
-     - 0.066%
-     - 0.14%
-     - 0.12%
+     - 0.013%
+     - 0.014%
+     - 0.012%
      - extracted array
-   * - Start-up time (startup)
-     - at most 50 us
-     - 15.2 us
-     - 15.9 us
-     - 24.3 us
+   * - Start-up time (startup, startup_margin)
+     - at most 50 us, own 40 us
+     - 24.5 us
+     - 25.2 us
+     - 19.0 us
      - extracted array
    * - Total supply power (power)
      - at most 2.5 uW
-     - 2.26 uW
+     - 2.42 uW
      - 
      - 
      - extracted array and Liberty
    * - Held noise per refresh, estimate (held_noise)
      - at most 0.2%
-     - 0.086%
-     - 0.090%
-     - 0.083%
+     - 0.103%
+     - 0.100%
+     - 0.105%
      - extracted array, .noise
    * - Calibration loop phase margin
      - at least 60 deg
-     - 98.1 deg
-     - 97.8 deg
-     - 98.3 deg
+     - 95.4 deg
+     - 95.0 deg
+     - 95.7 deg
      - extracted array
-   * - Served-column kick after a slot boundary (refresh_kick)
+   * - Booster loop phase margin, in use and in calibration
+     - at least 60 deg
+     - 67.3 deg
+     - 69.0 deg
+     - 66.3 deg
+     - schematic column
+   * - Served-column excursion over the slot, nominal (refresh_kick)
      - at most 0.1%, missed
-     - 0.63%
-     - 0.46%
-     - 0.73%
+     - 1.11%
+     - 0.21%
+     - 2.43%
+     - extracted array
+   * - Served-column excursion over the slot, eight samples
+     - 
+     - 0.95 to 1.45%
+     - 0.21 to 0.43%
+     - 2.23 to 3.21%
+     - extracted array
+   * - VDSR swing within a slot, nominal
+     - printed, budget 0.05 mV
+     - 18.6 uV
+     - 18.3 uV
+     - 27.6 uV
+     - extracted array
+   * - VDSR swing within a slot, eight samples
+     - 
+     - 46 to 229 uV
+     - 40 to 313 uV
+     - 55 to 223 uV
+     - extracted array
+   * - Handover step on a bus, nominal
+     - printed
+     - 5.7 mV
+     - 0.97 mV
+     - 10.4 mV
      - extracted array
    * - Model against transistors (model_agreement)
      - at most 0.3 pp
-     - 0.095 pp
+     - 0.139 pp
      - 
      - 
      - model and extracted array
    * - Sigma at 300 nA without recalibration, eight samples
      - stretch, at most 5%
-     - 0.32 to 1.01%
+     - 0.44 to 0.75%
      - 
      - 
      - model
+
+The bypass and the corrected currents follow IREF through bls_ref's reference
+diode and calibration copy, whose own mismatch (two strings of four unit sinks
+each, about 2.4% sigma in the copy ratio) moves every bus alike. The corrected
+spread stays at 0.21% at worst, and the mean of the eight buses lies within
+5.8% of IREF in every sample. The VDSR swing and the handover step have no row.
+The swing exceeds the 0.05 mV of the plan's budget in the mismatch samples,
+and the design note "Returning column and its drain wiring" covers the
+excursion.
 
 Sigma is the sample standard deviation of the eight bus currents at one
 instant, whichever column or the spare serves each bus, as a share of the
@@ -326,99 +377,164 @@ way before the first refresh.
 .. image:: plot_bus_range.png
 
 The plots are written by doc/plots.py (`make plots`) from the run folders of
-the same CI run. The bus currents are those of the typical run over the second
-round, each averaged over 100 ns, with readings next to a bus's own handover
-left out. Every bus sits 1.7 to 2.6% above the reference at typical. That
-offset is common to the columns and comes from the output resistance, because a
-column is calibrated with its drain at its gate level (0.36 V at typical) and
-serves a bus at the pixel's reset level (0.69 V). The hold plot follows one
-corrected column through 100 us without refresh at 70 C, and the bus-range plot
-gives the column current at three bus levels at the slow corner and at the two
-crossings that run hot.
+the same sign-off run. The bus currents are those of the typical run over the
+second round, each averaged over 100 ns, with readings next to a bus's own
+handover left out. Every bus sits within 0.22% of the reference at typical,
+because the regulated cascode holds the sink drain at VDSR whether OUT sits at
+the gate level in calibration or at the pixel's reset level (0.69 V) in use.
+The hold plot follows one corrected column through 100 us without refresh at
+70 C, and the bus-range plot gives the column current at three bus levels at
+the slow corner and at the two crossings that run hot.
 
 Sampled noise
 ~~~~~~~~~~~~~
 
 ngspice has no periodic noise analysis, so the noise held on Cc at each
 refresh is an estimate from a .noise run of column 0 in its calibration slot
-(G against VB, 1 kHz to 1 GHz) through the sink's gm/ID. It is 0.086% rms per
-refresh at typical, 0.090% at slow and 0.083% at fast. That is below the
-corrected sigma of every mismatch sample, and it adds to the spread because
-each column draws its own noise at each refresh.
+(G against VB, 1 kHz to 1 GHz) through the sink's gm/ID. It is 0.103% rms per
+refresh at typical, 0.100% at slow and 0.105% at fast. That is of the order
+of the corrected sigma of the mismatch samples (0.085 to 0.21%), and it adds
+to the spread, because each column draws its own noise at each refresh. The
+transient runs carry no device noise, so the sigma figures above leave it out.
 
 Inversion level of the sink
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~
 
 The gmid bench (benches/gmid.sp) takes the sink pair, two 0.2u/4u units in
-series, at 0.3 V of drain voltage and reads gm/ID from a DC sweep of its gate.
+series, and reads gm/ID from a DC sweep of its gate at 0.3 V of drain voltage.
 The slope factor comes from gm/ID at 1 nA, and the inversion coefficient IC at
-100 nA from the EKV form gm n UT / ID = 2 / (1 + sqrt(1 + 4 IC)). The figures
-are from `signoff sim signoff/buslinesink.toml gmid` of commit 97af5b7, since
-sign-off's whole run leaves out a bench that no row uses.
+100 nA from the EKV form gm n UT / ID = 2 / (1 + sqrt(1 + 4 IC)). The drain
+sensitivity is the change of the 100 nA current per millivolt of drain voltage
+at 0.2 V, near VDSR. The figures are from `signoff sim signoff/buslinesink.toml
+gmid` at each corner, since sign-off's whole run leaves out a bench that no row
+uses.
 
 .. list-table::
    :header-rows: 1
-   :widths: 25 25 25 25
+   :widths: 20 20 20 20 20
 
    * - Corner
      - gm/ID at 100 nA
      - Slope factor n
      - IC at 100 nA
+     - Drain sensitivity
    * - typical
      - 11.3 /V
      - 1.25
      - 4.8
+     - 0.030% per mV
    * - slow
      - 11.9 /V
      - 1.25
      - 5.3
+     - 0.023% per mV
    * - fast
      - 10.1 /V
      - 1.25
      - 4.4
+     - 0.053% per mV
 
-IC of 4 to 5 puts the sink in moderate inversion, not weak inversion. The
-long, narrow units were chosen for matching, which costs gm/ID, and the
+IC of 4 to 5 puts the sink in moderate inversion, not weak inversion. The sink
+was kept at 0.2 by 8 um for two reasons. Its gate sits 93 to 215 mV above VDSR
+(the cascode's room in calibration, where OUT sits at the gate level), which a
+wider sink in weak inversion would cut below the 50 mV budget at the fast
+corner. And a higher gm/ID makes every gate disturbance and the sampled noise
+count more in the current. The long, narrow units were chosen for matching, and
 calibration removes the threshold mismatch at the calibration current.
+
+Regulated cascode
+~~~~~~~~~~~~~~~~~
+
+The booster of each column is an NMOS pair (2 by 2 um) with ND on the output
+side and VDSR on the diode side of a PMOS mirror (0.3 by 1 um), on a 10 nA tail
+from VBB. It drives the cascode gate CG, which carries a 3.5 fF gate capacitor
+(NMOS 0.6 by 0.5 um) for phase margin. The cascode is 0.3 by 0.5 um, so that a
+bus step couples little onto CG. VDSR comes from a source follower on VB in
+bls_ref and sits 93 mV (fast) to 215 mV (slow) under VB.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 40 20 20 20
+
+   * - Figure
+     - typical
+     - slow
+     - fast
+   * - VDSR
+     - 192 mV
+     - 216 mV
+     - 175 mV
+   * - sink drain in use (bus 0.6 V) against the reference's
+     - 0.25 mV
+     - 0.24 mV
+     - 0.25 mV
+   * - booster loop gain at DC, in use
+     - 29.7 dB
+     - 31.9 dB
+     - 27.0 dB
+   * - booster loop unity gain, in use
+     - 3.2 MHz
+     - 3.0 MHz
+     - 3.4 MHz
+   * - booster loop phase margin, in use and in calibration
+     - 67.3 and 67.7 deg
+     - 69.0 and 69.0 deg
+     - 66.3 and 70.3 deg
+
+The loop gain stays under the 40 dB of the plan's budget, because the lv
+devices' Early voltage at 5 nA per side limits the pair. The figures that the
+gain serves are met with it: the drain moves by well under a millivolt over the
+bus range, and the bus range is at most 0.08% at every corner and crossing.
+The booster bench opens the loop of a schematic column at CG by double
+injection, with OUT on a 1 pF bus with a pixel in use and on a 30 fF line fed
+by ICAL in calibration.
 
 Refresh kick
 ~~~~~~~~~~~~
 
-When SMP_k closes at the start of cycle 1, the charge that OUT_k brings from
-its bus onto LINE reaches VB through Cc, and every served column moves by the
-same amount. The served-column excursion in the 2 us after a slot boundary is
-0.63% at typical, 0.46% at slow and 0.73% at fast, against 0.1% in the
-project's own row, which stays open (signoff/pending). The step leaves the
-spread alone. A readout that samples the buses from 3.75 to 6.85 us after a
-slot boundary (within cycles 3 to 6) sees every served current within 0.1% of
-its value at the middle of the slot at every corner. The window is printed by
-doc/plots.py from the array runs of the same CI run (3.35 to 7.60 us at
-typical, 2.00 to 7.95 us at slow, 3.75 to 6.85 us at fast, extracted array).
+The refresh_kick row judges every bus over the whole slot, from 200 ns after
+any handover on that bus, against the level of the column that holds the bus
+at a slot middle. The held columns move by at most 0.07% at typical (at the
+SMP edge of cycle 8). Two events on the bus of the column in its slot exceed
+the 0.1% of the row, which stays open. In cycle 0 the spare arrives from PARK,
+near the gate level, and its OUT net dips the bus by 5 to 10 mV, which the
+pixel follower restores with a time constant near 0.33 us. At cycle 9 the
+column returns from the line, and its cascode gate must move from its
+calibration level to its level in use while charging 11 to 39 fF of drain
+wiring from the bus. The design notes "Spare arrival on its bus" and
+"Returning column and its drain wiring" give the measurements and the
+attempts. A readout that samples the buses from 1.00 to 9.25 us after a slot
+boundary sees every served current within 0.1% of its value at the middle of
+the slot at every corner. The window is printed by doc/plots.py from the
+nominal array runs of the same sign-off run (0.85 to 9.25 us at typical, 0.30
+to 9.25 us at slow, 1.00 to 9.25 us at fast, extracted array).
 
 Power and area
 ~~~~~~~~~~~~~~
 
-The total supply power at typical is 2.26 uW. The analog blocks take 1.48 uW
+The total supply power at typical is 2.42 uW. The analog blocks take 1.64 uW
 on transistors over the second round, with the sequencer in d_cosim, and the
 sequencer takes 0.78 uW from the kit's typical Liberty with the switching
-activity of its gate-level netlist. The Liberty figure is
-pessimistic against a transistor-level run of the kit cells (0.49 uW against
-0.83 uW for the first round of an earlier eight-column sequencer).
+activity of its gate-level netlist. The Liberty figure is pessimistic against
+a transistor-level run of the kit cells (0.49 uW against 0.83 uW for the first
+round of an earlier eight-column sequencer). Of the analog supply current, the
+boosters take about 100 nA (ten at 10 nA and two at about 5 nA), VDSR and VBB
+30 nA, and PARK's copy 125 nA (a quarter-current copy into a 1:4 mirror).
 
 The drawn array, bls_sinkarray, covers 15,311 um2 (363.0 by 42.2 um), the
 area figure of sign-off's run of signoff/bls_sinkarray.toml, against a budget
-of 16,500 um2.
+of 16,500 um2. Each booster sits beside its cascode under its own capacitor,
+and every held gate, sink drain and the VDSR rail run between VSS lines.
 
 .. image:: bls_sinkarray_layout.png
 
 The rest of the IP is not drawn, so its area is an estimate from the devices.
-bls_ref takes about 7,000 um2 (2,850 um2 of MIM for VB, VCAS and the start-up
-aid, 1,900 um2 of transistors, and half as much again for wiring), and
-bls_tmux about 3,000 um2 as a strip of nine slices along the array. The
-sequencer's routed core from the flow is 111.8 by 109.6 um (12,250 um2 at 35%
-utilisation, 4,407 um2 of cells). The whole IP is therefore about 37,600 um2,
-or 0.038 mm2, of which the sequencer's core could lose half at a denser
-placement.
+bls_ref takes about 6,500 um2 (4,900 um2 of MIM for VB, VDSR and the start-up
+aid, with its 81 transistors beside and under it), and bls_tmux about 4,500 um2
+as a strip of nine slices along the array with PARK, its copy and its booster
+(the five 4 by 20 um PMOS of the copy mirror take 400 um2 of gate). The
+sequencer's routed core from the flow is 111.8 by 109.6 um (12,250 um2). The
+whole IP is therefore about 38,600 um2, or 0.039 mm2.
 
 Model
 -----
@@ -446,7 +562,7 @@ three rounds and the model on the same slot timing and bus levels, and
 compares the two at the middle of every slot of the third round.
 
 Parameters fitted at typical without mismatch, and the comparison (model
-bench in the same CI run, extracted array):
+bench in the same sign-off run, extracted array):
 
 .. list-table::
    :header-rows: 1
@@ -455,27 +571,27 @@ bench in the same CI run, extracted array):
    * - Parameter or figure
      - Value
    * - slope factor n, columns and spare
-     - 4.03 to 4.04 (against VB, cascoded column in bypass)
+     - 3.45 to 3.46 (against VB, regulated column in bypass)
    * - coupling ratio alpha
-     - 0.873 to 0.879
+     - 0.794 to 0.813
    * - pedestal p
-     - 10 to 233 uV
+     - 42 to 130 uV
    * - droop rate d
-     - -0.92 to -1.36 uV/us
+     - -2.32 to -2.40 uV/us
    * - output resistance R_out at 100 nA
-     - 166 to 197 MOhm
+     - 9.1 to 20.3 GOhm
    * - bypass mirror ratio
-     - 0.9987
+     - 0.9963 to 0.9965
    * - I_cal against IREF
-     - 0.9996
+     - 0.9986
    * - V_cal
-     - 362 mV
+     - 352 mV
    * - slope of VB against ln(IREF), as n_ref
-     - 4.80
+     - 3.68
    * - agree_pp, worst column, model against transistors
-     - 0.095 pp (limit 0.3 pp)
+     - 0.139 pp (limit 0.3 pp)
    * - sigma at 300 nA without recalibration (sigma_300n_pct)
-     - 0.23% without mismatch, 0.32 to 1.01% over eight samples (stretch limit 5%)
+     - 0.46% without mismatch, 0.44 to 0.75% over eight samples (stretch limit 5%)
 
 .. image:: plot_model_agreement.png
 
@@ -485,8 +601,9 @@ round most columns still carry their first correction, made while later
 columns were in bypass, and with mismatch those corrections differ from the
 settled ones by up to 0.8 pp (design note "First-round corrections in the
 judged round"). Over the eight fixed-seed samples at typical the worst gap in
-the third round is 0.10 to 0.34 pp. The row holds the model to the
-transistors at typical without mismatch.
+the third round is 0.076 to 0.20 pp, and the corrected sigma of the third
+round is 0.036 to 0.047%, against 0.085 to 0.19% in the judged second round.
+The row holds the model to the transistors at typical without mismatch.
 
 Records on the model
 ~~~~~~~~~~~~~~~~~~~~
@@ -507,46 +624,57 @@ model-hold` holds every column in test mode for 10 ms, then leaves test mode.
      - Mean error, refreshed
      - Sigma, refreshed
    * - 30 nA
-     - -3.76%
-     - 0.296%
-     - +1.39%
-     - 0.046%
+     - +18.7%
+     - 0.777%
+     - -0.13%
+     - 0.032%
    * - 50 nA
-     - -1.61%
-     - 0.191%
-     - +1.39%
-     - 0.046%
+     - +10.3%
+     - 0.429%
+     - -0.13%
+     - 0.032%
    * - 100 nA
-     - +1.39%
-     - 0.046%
-     - +1.39%
-     - 0.046%
+     - -0.13%
+     - 0.032%
+     - -0.13%
+     - 0.032%
    * - 200 nA
-     - +4.48%
-     - 0.126%
-     - +1.39%
-     - 0.046%
+     - -9.58%
+     - 0.300%
+     - -0.13%
+     - 0.032%
    * - 300 nA
-     - +6.33%
-     - 0.223%
-     - +1.39%
-     - 0.046%
+     - -14.7%
+     - 0.462%
+     - -0.13%
+     - 0.032%
 
-Without a refresh the spread grows as the reference moves from 100 nA, and the
-mean follows the ratio of the reference's slope to the coupled gate step (alpha
-n_ref / n, 1.04 at typical). The unrefreshed spread at 100 nA is the droop by
-age over a round. After a refresh every level is corrected again, since the
-model keeps p and d in volts and scales R_out with the current. In the hold
-record the mean bus current falls by 1.27% in the first ms at typical, by 12.0%
-over 10 ms, and the spread grows to 0.36%. A full round after leaving test mode
-restores the corrected currents.
+The records were run on the parameters that `make model-params` fitted from
+the model bench of the final circuit at typical. Without a refresh the spread
+grows as the reference moves from 100 nA, and the mean follows the ratio of
+the reference's slope to the coupled gate step (alpha n_ref / n, 0.855 at
+typical), so the buses carry IREF to the power 0.855. The unrefreshed spread at
+100 nA is the droop by age over a round. After a refresh every level is
+corrected again, since the model keeps p and d in volts and scales R_out with
+the current. In the hold record the mean bus current falls by 2.7% in the
+first ms at typical, by 23.3% over 10 ms, and the spread grows to 0.20%. A full
+round after leaving test mode restores the corrected currents.
+
+The fitted droop (-2.32 to -2.40 uV/us at typical) is about twice that of the
+plain-cascode circuit, and it predicts 0.26% per 100 us at 27 C, more than the
+hold bench on transistors gives at 70 C (0.06 to 0.18%). The fit takes d from
+the held currents of the block run, so any common drift of VB or VDSR in that
+run counts as droop. The difference was not resolved. The hold row is judged
+on the transistors and is met, and a corrected-mode pad reading should still be
+taken within 100 us of entering test mode.
 
 Verification of the sequencer
 -----------------------------
 
 seq_bench runs the sequencer with the model in Icarus and counts failed
 checks: slot order, SMP inside its LSEL window, one LSEL at a time, CALEN and
-PADEN against LSEL, READY after nine complete slots, BYP and TEST edges in each
+PADEN against LSEL, PRE in cycles 9 and 0 and never with an SMP or PADEN,
+READY after nine complete slots, BYP and TEST edges in each
 of the ten cycles of a slot, READY dropping in bypass and test, CSEL changes in
 test, and every bus current within the specification's 5% once READY is high
 (10% in bypass). seq_reset holds CLK low, drops RST_N and counts unknown
@@ -570,10 +698,10 @@ fast Liberty with a 5% derate.
      - 0
    * - worst setup slack, slow and fast (flow_setup)
      - at least 0 ns
-     - 9.65 ns (slow)
+     - 9.64 ns (slow)
    * - worst hold slack, slow and fast (flow_hold)
      - at least 0 ns
-     - 0.076 ns (fast)
+     - 0.068 ns (fast)
    * - derate applied in the flow's timing (flow_derate)
      - at least 5%
      - 5.00%
@@ -604,6 +732,9 @@ row named must fail.
    * - spare_gate_wrong_slice
      - spare gate of slice 3 on the select of slice 2
      - model_agreement
+   * - booster_inputs_crossed
+     - booster pair's gates crossed in column 0 of the drawn array
+     - bus_range
    * - missing_vb_via4 (signoff/bls_sinkarray.toml)
      - VB via stack stopped at Metal4 in the drawn array
      - LVS

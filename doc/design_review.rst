@@ -25,10 +25,13 @@ named as such, and stands in the pending list of the sign-off.
        path and VB rises to the rail. A cascoded VCAS copy then carries only
        leakage and the operating point can land there.
      - blocks a row
-     - VCAS comes from an uncascoded copy of VB (xmv1), so VB alone starts it.
+     - VCAS was first taken from an uncascoded copy of VB. With the regulated
+       cascode VCAS is gone: the reference diode is the IREF node itself, so
+       IREF always charges VB, and VDSR and VBB come from copies of VB. A
+       start-up aid also lifts the reference's cascode gate.
      - startup bench at every corner (supply and IREF ramped, no initial
-       conditions), and an operating point offered VCAS = 0, VB = 0.9 V
-       (row startup_operating_point)
+       conditions), and an operating point offered VB, VDSR, VBB and both
+       cascode gates at 0 (row startup_operating_point)
    * - R2
      - Reset passed through the release synchroniser, so outputs stayed
        unknown for three edges, and with no clock a state such as SMP_2 high
@@ -121,8 +124,8 @@ named as such, and stands in the pending list of the sign-off.
      - A .noise estimate of the held noise, reported beside sigma.
      - noise bench at every corner (column 0 in its calibration slot, G
        against VB from 1 kHz), row held_noise:
-       0.083 to 0.090% rms per refresh (signoff run in CI, extracted array),
-       an estimate
+       0.100 to 0.105% rms per refresh (whole sign-off run of commit 4093d56,
+       extracted array), an estimate
    * - R13
      - Per-column window means hid the droop-by-age spread seen by a
        column-parallel readout.
@@ -150,18 +153,20 @@ named as such, and stands in the pending list of the sign-off.
      - Every NMOS of bls_ref that mirrors the sink is built from its unit
        device (0.2 um by 4 um) in series and parallel.
      - array bench figure byp_mean_err_pct, row bypass_level at every corner
-       (at most 5%): 0.05% at slow, 1.7% at typical, 3.9% at fast (signoff
-       run in CI, extracted array)
+       (at most 5%): 0.26% at slow, 0.33% at typical, 0.12% at fast (whole
+       sign-off run of commit 4093d56, extracted array)
    * - R16
      - Start-up took 47.5 us at slow and 50.95 us at slow process, 1.08 V and
        70 C, against 50 us.
      - blocks a row
-     - A start-up aid on a capacitor to VDD lifts VB and VCAS during the
-       supply ramp, and a unit-device detector on VCAS turns it off. Once off
-       it leaks 1.9 pA at fast (row startup_aid_leak, at most 10 pA).
+     - A start-up aid on a capacitor to VDD lifts VB and the reference's
+       cascode gate during the supply ramp, and a detector on VBB turns it
+       off. Once off it leaks 1.1 pA at fast (row startup_aid_leak, at most
+       10 pA).
      - startup bench, rows startup_margin (40 us at every corner) and
-       startup_slow_hot (slow process, 1.08 V, 70 C): 15.2 to 24.3 us at the
-       corners and 20.5 us at the crossing (signoff run in CI)
+       startup_slow_hot (slow process, 1.08 V, 70 C): 19.0 to 25.2 us at the
+       corners and 23.9 us at the crossing (whole sign-off run of commit
+       4093d56)
    * - R17
      - The whole circuit with the sequencer on kit cells stopped with
        "Timestep too small" at a clock edge (68 us, about 20 CPU-minutes), so
@@ -174,21 +179,21 @@ named as such, and stands in the pending list of the sign-off.
        Liberty share was compared once with a transistor run of the cells
        (0.83 uW against 0.49 uW over the first round, pessimistic because
        report_power counts the flip-flops' clock energy about twice).
-     - power bench at typical, row power: 2.26 uW on the nine-column circuit
-       (1.48 uW analog on transistors with the array extracted, 0.78 uW
-       sequencer from Liberty, signoff run in CI)
+     - power bench at typical, row power: 2.42 uW on the regulated-cascode
+       circuit (1.64 uW analog on transistors with the array extracted,
+       0.78 uW sequencer from Liberty, whole sign-off run of commit 4093d56)
    * - R18
      - When SMP closes, OUT_k, which left its bus near 0.7 V, brings about
        2 fC onto G_k and through Cc onto VB, so every served column moves
        together and recovers in a few microseconds.
      - degrades margin
-     - Open after three recorded attempts (design note "Served columns kicked
-       when SMP closes"). The plan's repair, LINE preset on a unit replica
-       diode during cycle 0, is not built.
-     - array bench figure settle_excursion_pct, row refresh_kick, pending:
-       0.46% at slow, 0.63% at typical, 0.73% at fast (signoff run in CI,
-       extracted array), down from 3.4% at slow once the bypass level came
-       within 5% of the reference
+     - LINE and OUT_k are preset on the replica column PARK in cycle 0, and
+       PRE falls as SMP rises with a break-before-make in the column (R29).
+       The held columns now move by at most 0.07%; the row stays open for the
+       bus of the column in its slot (R25, R30).
+     - array bench figure settle_excursion_pct over the whole slot, row
+       refresh_kick, pending: 0.21% at slow, 1.11% at typical, 2.43% at fast
+       (whole sign-off run of commit 4093d56, extracted array)
    * - R19
      - OUTS carries about 21 fF and, parked near 0.65 V, would bring 5 to
        6 fC onto LINE in slot 8, about three times a column's kick, on all
@@ -245,7 +250,8 @@ named as such, and stands in the pending list of the sign-off.
        use. The offset is cancelled by calibration because it is the same in
        both states.
      - busrange bench, rows bus_range (slow), bus_range_typical,
-       bus_range_fast, bus_range_slow_hot and bus_range_fast_low
+       bus_range_fast, bus_range_slow_hot and bus_range_fast_low: 0.016 to
+       0.078% (whole sign-off run of commit 4093d56, extracted array)
    * - R25
      - Every served column dipped about 0.3% as SMP_k opened at cycle 8 and
        stayed low through cycle 9, outside the 2 us that the kick figure
@@ -255,15 +261,19 @@ named as such, and stands in the pending list of the sign-off.
        feeds booster gates. The kick figure judges the whole slot from 200 ns
        after any handover on the bus, against the level of the column that
        holds the bus.
-     - array bench, row refresh_kick, and the figure vdsr_move_uv; pytest
-       cases with a late dip in both orders and with a spare at another level
+     - array bench, row refresh_kick (open, 1.11% at typical, on the bus of
+       the column in its slot), the figure vdsr_move_uv (18 to 28 uV without
+       mismatch); pytest cases with a late dip in both orders and with a
+       spare at another level
    * - R26
      - The drawn array put 19 fF of another column's sink drain and up to
        3.2 fF of other G nodes on a held G.
      - degrades margin
      - Every G line runs between VB and VSS lines in the redrawn array.
-     - crosstalk bench of the sink array (row crosstalk), and the coupling
-       capacitors of the extracted netlist
+     - crosstalk bench of the sink array (row crosstalk, at most 0.0077%),
+       and the coupling capacitors of the extracted netlist (0.29 fF G to G,
+       0.02 fF between other nets of two columns, design note "Coupling
+       between the columns' sink drains")
    * - R27
      - A clone under a folder whose path holds a space stopped at once in
        make with "test: too many arguments".
@@ -292,7 +302,9 @@ named as such, and stands in the pending list of the sign-off.
        area, for 1 mV of sigma. PRE falls and SMP rises on the same edge, and
        the column's long SMP inverter closes the sample switch 3 to 6 ns after
        the preset gate opens. VB is decoupled by 6 pF.
-     - array bench over the locked samples at every corner, refresh_kick
+     - array bench over the locked samples at every corner, refresh_kick;
+       PARK within 0.04 to 0.35 mV of VB with the spare parked and 0.12 to
+       1.5 mV with the spare away (operating points on the schematic)
    * - R30
      - At cycle 9 OUT_k steps from the line to its bus, and the step couples
        onto the cascode gate and the sink drain, about 1% of the column's
@@ -302,8 +314,9 @@ named as such, and stands in the pending list of the sign-off.
        is 2 by 2 um for a fast drain node, and the tail runs at 10 nA. A
        3.5 fF gate capacitor on CG holds the booster loop's phase margin above
        60 degrees.
-     - array bench, refresh_kick over the whole slot; booster bench, row
-       booster_phase_margin
+     - array bench, refresh_kick over the whole slot (the returning column
+       is 0.55 to 1.20% off 260 ns after its handover at typical, open);
+       booster bench, row booster_phase_margin (66.3 to 69.0 deg)
    * - S1
      - Sigma over the serving columns leaves out the bus held by the keeper,
        which has only mirror accuracy. One bus 4.5% off among eight gives a

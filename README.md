@@ -60,74 +60,81 @@ doc/.
 
 ## Results
 
-The figures in the tables come from one `.ci/run` in a clean clone of commit
-97af5b7, that is `signoff run signoff/buslinesink.toml`, and the run of commit
-0145299 gave the same figures. The sink array is
-simulated from its extracted layout, and bls_ref, bls_tmux and bls_pixel from
-their schematics with estimated wire loads. Figures of the model come from the
-real-number model with its parameters fitted in the same run. Worst is over
-the corners that each row names, and over the eight fixed-seed mismatch
-samples where the row has them. The datasheet gives each figure at each
-corner.
+The figures in the tables come from one whole `signoff run
+signoff/buslinesink.toml` of commit 4093d56, whose circuits and benches the
+documented commit keeps. The sink array is simulated from its extracted
+layout, and bls_ref, bls_tmux and bls_pixel from their schematics with
+estimated wire loads. Figures of the model come from the real-number model
+with its parameters fitted in the same run. Worst is over the corners that
+each row names, and over the eight fixed-seed mismatch samples where the row
+has them. The datasheet gives each figure at each corner.
 
 | row | limit | worst | where |
 |---|---|---|---|
-| column current error after the first round (function_typical, function) | at most 5% | 2.06% typical, 4.29% all corners | fast |
-| corrected column sigma, all eight buses (sigma_corrected) | at most 1.5% | 0.54% (0.46% typical, 0.35% slow) | fast, sample 4 |
-| uncorrected over corrected sigma (sigma_ratio) | at least 5 | 11.8 | typical, sample 6 |
-| drift over a 100 us hold at 70 C (hold_drift) | at most 1% | 0.16% | fast, bus 0.8 V |
-| current change, bus 0.3 to 0.8 V (bus_range) | at most 2% | 1.54% | slow |
-| sink current settling in 10 us (settling) | at most 0.5% | 0.093% | fast |
-| test pad against normal mode (test_pad) | at most 1% | 0.14% | slow |
-| start-up time (startup) | at most 50 us | 24.3 us | fast |
-| total supply power (power) | at most 2.5 uW | 2.26 uW (1.48 analog, 0.78 sequencer) | typical |
-| model against transistors, worst column (model_agreement) | at most 0.3 pp | 0.095 pp | typical |
+| column current error after the first round (function_typical, function) | at most 5% | 0.22% typical, 0.30% all corners | fast |
+| corrected column sigma, all eight buses (sigma_corrected) | at most 1.5% | 0.21% (0.19% typical) | slow, sample 1 |
+| uncorrected over corrected sigma (sigma_ratio) | at least 5 | 20.2 | typical, sample 8 |
+| drift over a 100 us hold at 70 C (hold_drift) | at most 1% | 0.18% | fast, bus 0.3 V |
+| current change, bus 0.3 to 0.8 V (bus_range) | at most 2% | 0.016% | slow |
+| sink current settling in 10 us (settling) | at most 0.5% | 0.023% | typical |
+| test pad against normal mode (test_pad) | at most 1% | 0.014% | slow |
+| start-up time (startup) | at most 50 us | 25.2 us | slow |
+| total supply power (power) | at most 2.5 uW | 2.42 uW (1.64 analog, 0.78 sequencer) | typical |
+| model against transistors, worst column (model_agreement) | at most 0.3 pp | 0.139 pp | typical |
 | sequencer bench, failed checks (sequencer_bench) | 0 | 0 | Icarus |
 | unknown outputs after reset (sequencer_reset) | 0 | 0 | Icarus |
-| setup slack of the routed sequencer (flow_setup) | at least 0 ns | 9.65 ns | slow Liberty |
-| hold slack of the routed sequencer (flow_hold) | at least 0 ns | 0.076 ns | fast Liberty |
+| setup slack of the routed sequencer (flow_setup) | at least 0 ns | 9.64 ns | slow Liberty |
+| hold slack of the routed sequencer (flow_hold) | at least 0 ns | 0.068 ns | fast Liberty |
 | derate in the flow's timing (flow_derate) | at least 5% | 5.00% | both |
 | routing violations (flow_violations) | 0 | 0 | routed |
-| corrected sigma, stretch | at most 0.7% | 0.54% | fast, sample 4 |
-| sigma at 300 nA without recalibration, model, stretch | at most 5% | 1.01% | typical, sample 6 |
+| corrected sigma, stretch | at most 0.7% | 0.21% | slow, sample 1 |
+| sigma at 300 nA without recalibration, model, stretch | at most 5% | 0.75% | typical |
 
 Rows of the project's own, from the same run:
 
 | row | limit | worst | where |
 |---|---|---|---|
-| bus voltage settling in 10 us (bus_settling) | at most 0.5% | 0.0086% | fast |
-| operating point from the zero-current state (startup_operating_point) | at most 1% | 0.00005% | slow |
-| start-up inside the locked row (startup_margin, startup_slow_hot) | at most 40 us | 24.3 us, 20.5 us at slow process and 70 C | fast |
-| start-up aid leak once off (startup_aid_leak) | at most 10 pA | 1.9 pA | fast |
-| mean bypass current against the reference (bypass_level) | at most 5% | 3.9% | fast |
-| ICAL against the reference (calibration_copy) | at most 1% | 0.056% | slow |
-| sink drain voltage in use and in the reference | 80 to 150 mV | 122 to 147 mV | fast, slow |
-| cascode headroom in calibration (calibration_headroom) | at least 148 mV | 162 mV | fast |
-| ICAL change with LINE 0.35 V below VDD (ical_compliance) | at most 0.5% | 0.34% | fast |
-| bls_ref supply current (reference_supply) | at most 350 nA | 341 nA | fast |
-| held noise per refresh, estimate (held_noise) | at most 0.2% | 0.090% | slow |
-| calibration loop phase margin (calibration_phase_margin) | at least 60 deg | 97.8 deg | slow |
-| served-column kick after a slot boundary (refresh_kick) | at most 0.1% | 0.73%, missed | fast |
-| bus range at slow process, 1.08 V and 70 C (bus_range_slow_hot) | at most 2% | 2.01%, missed | crossing |
-| bus range at fast process, 1.08 V and 70 C (bus_range_fast_low) | at most 2% | 3.32%, missed | crossing |
+| bus range at typical and fast (bus_range_typical, bus_range_fast) | at most 2% | 0.017%, 0.078% | typical, fast |
+| bus range at slow process, 1.08 V and 70 C (bus_range_slow_hot) | at most 2% | 0.030% | crossing |
+| bus range at fast process, 1.08 V and 70 C (bus_range_fast_low) | at most 2% | 0.060% | crossing |
+| booster loop phase margin, in use and in calibration (booster_phase_margin) | at least 60 deg | 66.3 deg | fast, in use |
+| calibration loop phase margin (calibration_phase_margin) | at least 60 deg | 95.0 deg | slow |
+| bus voltage settling in 10 us (bus_settling) | at most 0.5% | 0.0032% | typical |
+| operating point from the zero-current state (startup_operating_point) | at most 1% | 0.00024% | typical |
+| start-up inside the locked row (startup_margin, startup_slow_hot) | at most 40 us | 25.2 us, 23.9 us at slow process and 70 C | slow |
+| start-up aid leak once off (startup_aid_leak) | at most 10 pA | 1.1 pA | fast |
+| mean bypass current against the reference (bypass_level) | at most 5% | 0.33% | typical |
+| ICAL against the reference (calibration_copy) | at most 1% | 0.24% | fast |
+| sink drain in use and in the reference (sink_drain_level_use, _reference) | 170 to 260 mV | 194 to 219 mV | fast, slow |
+| sink drain in use against the reference (sink_drain_match) | at most 0.5 mV | 0.25 mV | fast |
+| VB over VDSR, the cascode's room in calibration (gate_over_vdsr) | at least 50 mV | 93 mV | fast |
+| VDSR level (vdsr_level, vdsr_level_slow_hot) | at most 250 mV | 216 mV, 244 mV at slow process and 70 C | slow |
+| ICAL change with LINE 0.35 V below VDD (ical_compliance) | at most 0.5% | 0.12% | fast |
+| bls_ref supply current (reference_supply) | at most 350 nA | 344 nA | fast |
+| held noise per refresh, estimate (held_noise) | at most 0.2% | 0.105% | fast |
+| served-column excursion over the whole slot (refresh_kick) | at most 0.1% | 2.43%, missed | fast |
 
-All four planted faults are caught in the same run: a bus-gate PMOS with its
+All five planted faults are caught in the same runs: a bus-gate PMOS with its
 bulk on VSS (bus_range), the spare gate of slice 3 on the select of slice 2
-(model_agreement, 100 pp), READY kept high through test mode (sequencer_bench)
-and, in signoff/bls_sinkarray.toml, the VB via stack stopped at Metal4 (LVS).
+(model_agreement), READY kept high through test mode (sequencer_bench), the
+booster pair's gates crossed in column 0 of the drawn array (bus_range), and,
+in signoff/bls_sinkarray.toml, the VB via stack stopped at Metal4 (LVS).
 
 The drawn array has a configuration of its own, and `signoff run
-signoff/bls_sinkarray.toml` passes DRC, LVS, extraction and its row in the same
-CI run: the step that SMP leaves on G when it opens is at most 3.3 uV at
-typical, 7.7 uV at slow and 18.6 uV at fast, against 90 uV. Its area is
-15,311 um2 against the budget of 16,500 um2. The whole IP is about 0.038 mm2
+signoff/bls_sinkarray.toml` passes DRC, LVS, extraction and its rows: the step
+that SMP leaves on G when it opens is at most 9.7 uV at typical, 14.7 uV at
+slow and 12.3 uV at fast, against 90 uV, and a neighbour's 0.4 V handover moves
+a held column by at most 0.0077% (crosstalk, against 0.01%). Its area is
+15,311 um2 against the budget of 16,500 um2. The whole IP is about 0.039 mm2
 by estimate (datasheet, Power and area).
 
 One more draw of eight mismatch samples at typical, with seed 20261225, which
-the locked samples do not use, gave a corrected sigma of 0.12 to 0.26% and a
-ratio of 8.4 to 19.9 (`signoff sim signoff/buslinesink.toml array --corner
-typical --seed 20261225`, commit bcec608, extracted array). The
-shortest benches also ran where the allowed ranges cross, and the document
+the locked samples do not use, gave a corrected sigma of 0.064 to 0.173% and a
+ratio of 23.8 to 32.1 (`signoff sim signoff/buslinesink.toml array --corner
+typical --seed 20261225`, commit 4093d56, extracted array). In that draw the
+mean of the buses lies up to 7.0% from IREF, because the calibration copy's
+own mismatch moves every bus alike. The shortest benches also ran where the
+allowed ranges cross, and the document
 "Crossings outside the locked corners" records each command and figure.
 
 The power row adds two parts over the second refresh round. The analog blocks
@@ -148,21 +155,22 @@ in model/typical.params: `make model-sweep` (the reference from 30 to 300 nA)
 and `make model-hold` (10 ms in test mode), with their results in the
 datasheet.
 
-Three limits of the design stand out. The column's output resistance is low
-where the sinks run hot: at 70 C a sink at about 130 mV of drain voltage is
-only 4.4 thermal voltages into saturation. This sets the function figure at
-fast (the bus sits near 0.9 V there, and the columns are calibrated with OUT
-at their gate near 0.3 V) and the two bus-range rows at the crossings. The
-sink drain voltage cannot rise at the fast process, where the cascode needs
-its headroom in calibration. The corrected sigma of the judged second round
-is set mostly by the first-round corrections, which are made while later
-columns are still in bypass: over the eight samples at typical it is 0.16 to
-0.46% in the second round and 0.11 to 0.18% in the third (design note
-"First-round corrections in the judged round"). The served-column kick is
-open: every served column moves by the same amount for a few microseconds
-after SMP closes, which leaves the spread alone but not the level, and a
-readout is quiet from 3.75 to 6.85 us after a slot boundary at every corner.
-Everything unmet or unbuilt stands in signoff/pending with its reason.
+Three limits of the design stand out. The bus of the column in its slot is
+disturbed twice per slot: when the spare arrives from PARK, near the gate
+level, its OUT net dips the bus by 1 to 11 mV, and when the column returns at
+cycle 9 its cascode gate must move from its calibration level while it charges
+11 to 39 fF of drain wiring from the bus. The refresh_kick row (0.1%) stays
+open at 1.11% at typical and 2.43% at fast, and a readout is quiet from 1.00 to
+9.25 us after a slot boundary at every corner (design notes "Spare arrival on
+its bus" and "Returning column and its drain wiring"). The mean of the buses
+follows IREF through the calibration copy of bls_ref, whose own mismatch moves
+every bus alike by up to 7% in the mismatch samples, while the spread stays at
+0.21% at worst. The corrected sigma of the judged second round is set mostly
+by the first-round corrections, which are made while later columns are still
+in bypass: over the eight samples at typical it is 0.085 to 0.19% in the
+second round and 0.036 to 0.047% in the third (design note "First-round
+corrections in the judged round"). Everything unmet or unbuilt stands in
+signoff/pending with its reason.
 
 ## Layout
 
@@ -172,7 +180,9 @@ bls_sinkarray is drawn by layout/bls_sinkarray.py, KLayout Python on the kit's
 SG13_dev PCells (`make layout`, GDS in build/layout/, never committed). The
 nine capacitors stand in one row in the order 6 4 2 0 S 1 3 5 7, and the
 eighteen sink halves sit in one row at the array centre, mirrored about it,
-with a dummy unit at each end. The picture above is written by
+with a dummy unit at each end. Each column's booster sits beside its cascode
+under its own capacitor, and every held gate, sink drain and the VDSR rail run
+between VSS lines. The picture above is written by
 layout/plot_layout.py (`make doc/bls_sinkarray_layout.png`) from that GDS. The
 floorplan and the DRC failures met while drawing are in the design note
 "Drawing the sink array".
@@ -180,38 +190,38 @@ floorplan and the DRC failures met while drawing are in the design note
 ## Bench run times
 
 User CPU time of one `signoff sim signoff/buslinesink.toml BENCH --corner
-typical --samples 0` for each bench, four benches at a time on this project's
+typical --samples 0` for each bench of commit 4093d56 or of its drawing with
+the sink drains still unshielded, four benches at a time on this project's
 8-core machine. A simulation uses one thread. With `--corner typical` every
 row of a bench runs at typical, so a bench whose rows name other conditions
-runs once for each. The extracted array made every bench two to three times
-slower than on the schematic.
+runs once for each. The sequencer's commands were not timed again on this
+circuit, and their line gives the time of the plain-cascode commit 0145299.
 
 | bench | runs | CPU time |
 |---|---|---|
-| array | 1 | 144 s |
-| power | 1 analog transient, a gate-level Icarus run and OpenSTA | 144 s |
-| testpad | 1 (two transients inside) | 164 s |
-| startup | 2 (27 C, and 70 C for startup_slow_hot) | 88 s |
-| hold | 2 (bus at 0.3 and 0.8 V) | 129 s |
-| busrange | 3 (as named, at 70 C and at 1.08 V for the crossing rows) | 134 s |
-| settle | 1 | 61 s |
-| noise | 1 | 32 s |
-| loop | 1 | 6 s |
-| bypass_level | 1 | 4 s |
-| startup_aid | 1 | 2 s |
-| pedestal (signoff/bls_sinkarray.toml) | 1 | 15 s |
-| model | 1 block run of 260 us, 1 array run of 342 us, the model in Icarus | 283 s |
-| flow | the OpenROAD flow and one timing session | 202 s |
-| seq_bench | 1 Icarus run of 6.5 ms | 9 s |
-| seq_reset | 2 Icarus runs | 2 s |
-| gmid | 1 DC sweep (not in `signoff run`, no row uses it) | 2 s |
+| array | 1 | 123 s |
+| power | 1 analog transient, a gate-level Icarus run and OpenSTA | 137 s |
+| testpad | 1 (two transients inside) | 133 s |
+| startup | 2 (27 C, and 70 C for startup_slow_hot) | 75 s |
+| hold | 2 (bus at 0.3 and 0.8 V) | 86 s |
+| busrange | 3 (as named, at 70 C and at 1.08 V for the crossing rows) | 81 s |
+| settle | 1 | 44 s |
+| noise | 1 | 27 s |
+| loop | 1 | 8 s |
+| booster | 1 (four AC runs) | 2 s |
+| bypass_level | 2 (as named, and at 70 C for vdsr_level_slow_hot) | 5 s |
+| startup_aid | 1 | 1 s |
+| pedestal (signoff/bls_sinkarray.toml) | 1 | 18 s |
+| crosstalk (signoff/bls_sinkarray.toml) | 1 | 11 s |
+| model | 1 block run of 260 us, 1 array run of 342 us, the model in Icarus | 267 s |
+| flow, seq_bench, seq_reset | the OpenROAD flow and one timing session; Icarus runs | 202 s, 9 s, 2 s (commit 0145299) |
+| gmid | 2 DC sweeps (not in `signoff run`, no row uses it) | 1 s |
 
 The mismatch rows add eight array runs at each corner, so a whole `signoff run`
 makes 27 array runs, and the power bench one more analog run of the same
-length. The stretch row at 300 nA adds eight samples of the model bench. A
-whole `.ci/run` in a clean clone, both configurations with their faults, took
-28 min 14 s of wall time for commit 0145299 (30 min 51 s for 97af5b7, with
-other work on the machine), against the 30 minutes that CI aims at.
+length. The stretch row at 300 nA adds eight samples of the model bench. The
+whole `signoff run signoff/buslinesink.toml` of commit 4093d56 took 23 min 12 s
+of wall time and 133 CPU-minutes on eight cores.
 
 ## Use
 
@@ -231,6 +241,14 @@ fails it. `make all` netlists the schematics, types out the generated files,
 draws the sink array, compiles the sequencer for d_cosim and synthesises it
 onto sg13g2_stdcell. CI runs `.ci/run`, which installs what it uses and calls
 `make test`.
+
+The project builds in a folder whose path holds a space, but sign-off cannot
+run there: it splits the project's path at the space, also through a quoted
+include or a symlink. `make sim`, `make test`, `make signoff` and `make
+model-params` therefore stop at once in such a clone with a message that names
+the space, and `.ci/run` fails there at `make test`. Clone the project under a
+path without spaces to sign it off. The limit stands in signoff/pending as a
+tool row.
 
 ## Sign-off
 
