@@ -65,7 +65,7 @@ for {set k 0} {$k < $columns} {incr k} {
 puts $out ""
 
 puts $out "* controls through 1 kOhm, 2 ns edges"
-set slots_used {}
+set refresh_slots {}
 set paden {}
 for {set k 0} {$k < $slots} {incr k} {
     set slot [expr {$refresh_start + 10 * $k}]
@@ -83,7 +83,7 @@ for {set k 0} {$k < $slots} {incr k} {
     puts $out "rs$k ssrc$k smp$k 1k"
     puts $out "vy${k}src ysrc$k 0 pwl(0 {vdd} ${slot}u {vdd} [expr {$slot + $edge}]u 0)"
     puts $out "ry$k ysrc$k byp$k 1k"
-    lappend slots_used $slot [expr {$slot + 9}]
+    lappend refresh_slots $slot [expr {$slot + 9}]
 }
 # calen is low only while the pad reads; pre is low in cycles 1 to 8 of each slot and
 # while the pad reads
@@ -94,7 +94,7 @@ puts $out "vcsrc csrc 0 [pwl $points]"
 puts $out "rc csrc calen 1k"
 set low {}
 foreach t1 $reads { lappend low [list $t1 [expr {$t1 + 3}]] }
-foreach {t1 t2} $slots_used { lappend low [list [expr {$t1 + 1}] $t2] }
+foreach {t1 t2} $refresh_slots { lappend low [list [expr {$t1 + 1}] $t2] }
 set points [list 0 {{vdd}}]
 foreach interval [lsort -real -index 0 $low] {
     lassign $interval t1 t2

@@ -320,11 +320,11 @@ def measure_array(args):
 
     # served-column excursion over each slot of the judged round, against the level that
     # the same column holds at a slot middle: bus k changes hands twice in slot k
-    middles_in = [np.searchsorted(np.sort(edges), mids, side="right") for edges in
-                  (np.sort(handover) for handover in handovers)]
+    ends = np.append(rises[1:], round_end)
+    ordered = [np.sort(edges) for edges in handovers]
+    middles_in = [np.searchsorted(edges, mids, side="right") for edges in ordered]
     excursion = 0.0
-    for k, rise in enumerate(rises):
-        end = rises[k + 1] if k + 1 < len(rises) else round_end
+    for k, (rise, end) in enumerate(zip(rises, ends)):
         stop = inside(time, end, f"end of slot {k}")
         instants = window(time, rise, stop)
         for bus in range(BUSES):
@@ -332,7 +332,7 @@ def measure_array(args):
             if len(judged) == 0:
                 continue
             trace = running_average(time, currents[bus], judged)
-            serving = np.searchsorted(np.sort(handovers[bus]), judged, side="right")
+            serving = np.searchsorted(ordered[bus], judged, side="right")
             level = np.empty(len(judged))
             for interval in np.unique(serving):
                 candidates = np.flatnonzero(middles_in[bus] == interval)
@@ -349,8 +349,7 @@ def measure_array(args):
     if args.vdsr is not None:
         vdsr = plot.vector(args.vdsr)
         swing = 0.0
-        for k, rise in enumerate(rises):
-            end = rises[k + 1] if k + 1 < len(rises) else round_end
+        for k, (rise, end) in enumerate(zip(rises, ends)):
             start = inside(time, rise + READOUT_AVERAGE / 2, f"start of slot {k}")
             stop = inside(time, end - READOUT_AVERAGE / 2, f"end of slot {k}")
             level = running_average(time, vdsr, window(time, start, stop))
