@@ -196,7 +196,8 @@ Results
 
 The figures come from one whole sign-off run of commit 4093d56
 (`signoff run signoff/buslinesink.toml`, 23 minutes on eight cores), whose
-circuits and benches the documented commit keeps. The sink array is simulated
+circuits and benches the documented commit keeps, and the CI run of commit
+95517ff (`.ci/run` in a clean clone) gave the same figures. The sink array is simulated
 from its extracted layout, and bls_ref, bls_tmux and bls_pixel from their
 schematics with estimated wire loads, so each figure below is labelled
 extracted array. Figures labelled model come from the real-number model with

@@ -62,7 +62,8 @@ doc/.
 
 The figures in the tables come from one whole `signoff run
 signoff/buslinesink.toml` of commit 4093d56, whose circuits and benches the
-documented commit keeps. The sink array is simulated from its extracted
+documented commit keeps, and `.ci/run` in a clean clone of commit 95517ff gave
+the same figures. The sink array is simulated from its extracted
 layout, and bls_ref, bls_tmux and bls_pixel from their schematics with
 estimated wire loads. Figures of the model come from the real-number model
 with its parameters fitted in the same run. Worst is over the corners that
@@ -221,7 +222,9 @@ The mismatch rows add eight array runs at each corner, so a whole `signoff run`
 makes 27 array runs, and the power bench one more analog run of the same
 length. The stretch row at 300 nA adds eight samples of the model bench. The
 whole `signoff run signoff/buslinesink.toml` of commit 4093d56 took 23 min 12 s
-of wall time and 133 CPU-minutes on eight cores.
+of wall time and 133 CPU-minutes on eight cores. A whole `.ci/run` in a clean
+clone of commit 95517ff, both configurations with their faults, took 21 min
+35 s of wall time, against the 30 minutes that CI aims at.
 
 ## Use
 
