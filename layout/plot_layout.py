@@ -1,6 +1,6 @@
-# picture of the drawn array for the documents: the whole array above, its centre at
-# four times the scale below, capacitor plates and the Metal3 VSS plane as outlines so that
-# the devices show
+# picture of a drawn block for the documents, capacitor plates and the Metal3 VSS plane as
+# outlines so that the devices show; a long block such as the array gets its centre at four
+# times the scale below the whole
 
 import os
 import klayout.db as db
@@ -45,22 +45,26 @@ def render(box, width, height):
 layout = db.Layout()
 layout.read(gds)
 bbox = layout.top_cell().dbbox().enlarged(1.0, 1.0)
-h1 = int(WIDTH * bbox.height() / bbox.width())
-whole = render(bbox, WIDTH, h1)
-xc = bbox.center().x
-zoom = db.DBox(xc - bbox.width() / 8, bbox.bottom, xc + bbox.width() / 8, bbox.top)
-h2 = int(WIDTH * zoom.height() / zoom.width())
-centre = render(zoom, WIDTH, h2)
+long_block = bbox.width() > 3 * bbox.height()
+width = WIDTH if long_block else int(WIDTH * 0.4)
+h1 = int(width * bbox.height() / bbox.width())
+whole = render(bbox, width, h1)
+parts = [whole]
+if long_block:
+    xc = bbox.center().x
+    zoom = db.DBox(xc - bbox.width() / 8, bbox.bottom, xc + bbox.width() / 8, bbox.top)
+    parts.append(render(zoom, width, int(width * zoom.height() / zoom.width())))
 
 gap = 12
-picture = lay.PixelBuffer(WIDTH, h1 + gap + h2)
+height = sum(part.height() for part in parts) + gap * (len(parts) - 1)
+picture = lay.PixelBuffer(width, height)
 picture.fill(0xffffffff)
-for y in range(h1):
-    for x in range(WIDTH):
-        picture.set_pixel(x, y, whole.pixel(x, y))
-for y in range(h2):
-    for x in range(WIDTH):
-        picture.set_pixel(x, h1 + gap + y, centre.pixel(x, y))
+y0 = 0
+for part in parts:
+    for y in range(part.height()):
+        for x in range(width):
+            picture.set_pixel(x, y0 + y, part.pixel(x, y))
+    y0 += part.height() + gap
 os.makedirs(os.path.dirname(out) or ".", exist_ok=True)
 picture.write_png(out)
-print(f"wrote {out}: {WIDTH} x {h1 + gap + h2} px")
+print(f"wrote {out}: {width} x {height} px")

@@ -1,24 +1,40 @@
-# Layout of bls_sinkarray, the schematic netlist that LVS compares it with, and its picture.
+# Layouts of the drawn blocks, their LEF abstracts, the schematic netlist of the array and the pictures.
 # Included from the Makefile, or: make -f Makefile -f layout/rules.mk TARGET
 
 layout_klayout = KLAYOUT_PATH=$(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout klayout -zz
+layout_magic = magic -dnull -noconsole -rcfile $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
+
+drawn_cells := $(patsubst layout/%.py,%,$(filter-out layout/plot_layout.py,$(wildcard layout/bls_*.py)))
+drawn_gds := $(drawn_cells:%=build/layout/%.gds)
+drawn_lef := $(drawn_cells:%=build/lef/%.lef)
 
 .PHONY: layout
-layout: build/layout/bls_sinkarray.gds build/netlist/bls_sinkarray.spice
+layout: $(drawn_gds) $(drawn_lef) build/netlist/bls_sinkarray.spice
 
-# drawn from the kit's PCells by one script; the GDS stays in build/
-build/layout/bls_sinkarray.gds: layout/bls_sinkarray.py
+# each block drawn from the kit's PCells by a script of its own; the GDS stays in build/
+$(drawn_gds): build/layout/%.gds: layout/%.py
 	mkdir -p $(@D)
 	$(layout_klayout) -rd out=$@ -r $< || { rm -f $@; exit 1; }
+
+# magic exits 0 when it cannot read the GDS, so the LEF's MACRO line is looked for
+$(drawn_lef): build/lef/%.lef: build/layout/%.gds layout/write_lef.tcl
+	mkdir -p $(@D)
+	rm -f $@
+	LEF_GDS=$< LEF_CELL=$* LEF_OUT=$(basename $@) $(layout_magic) layout/write_lef.tcl > $(@D)/$*.log 2>&1
+	grep -q '^MACRO $*$$' $@ || { echo "error: no LEF of $* (see $(@D)/$*.log)" >&2; rm -f $@; exit 1; }
 
 # the array with its leaf cell, as one schematic netlist
 build/netlist/bls_sinkarray.spice: build/netlist/bls_column.spice spice/bls_sinkarray.spice
 	mkdir -p $(@D)
 	cat $^ > $@
 
-# picture of the drawn layout for the documents (committed)
-doc/bls_sinkarray_layout.png: layout/plot_layout.py build/layout/bls_sinkarray.gds
-	$(layout_klayout) -rd gds=build/layout/bls_sinkarray.gds -rd out=$@ -r $<
+# pictures of the drawn layouts for the documents (committed)
+layout_pictures := $(drawn_cells:%=doc/%_layout.png)
+.PHONY: layout-pictures
+layout-pictures: $(layout_pictures)
+
+$(layout_pictures): doc/%_layout.png: layout/plot_layout.py build/layout/%.gds
+	$(layout_klayout) -rd gds=build/layout/$*.gds -rd out=$@ -r $<
 
 # the pedestal and crosstalk benches of signoff/bls_sinkarray.toml, typed out by their generators
 benches/pedestal.sp: benches/gen_pedestal.tcl
