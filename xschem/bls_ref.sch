@@ -691,12 +691,6 @@ C {devices/lab_pin.sym} 5190 770 0 0 {name=l265 lab=CALEN}
 N 5260 770 5350 770 {lab=VSS}
 C {devices/lab_pin.sym} 5350 770 0 1 {name=l266 lab=VSS}
 T {calen inverter} 5180 850 0 0 0.25 0.25 {}
-C {devices/capa.sym} 5600 -330 0 0 {name=cical value=10f format="@name @pinlist @value"}
-N 5600 -360 5600 -390 {lab=ICAL}
-C {devices/lab_pin.sym} 5600 -390 0 1 {name=l267 lab=ICAL}
-N 5600 -300 5600 -270 {lab=VSS}
-C {devices/lab_pin.sym} 5600 -270 0 1 {name=l268 lab=VSS}
-T {ical wire load, estimated} 5540 -250 0 0 0.25 0.25 {}
 C {sg13g2_pr/cap_cmim.sym} 6040 -330 0 0 {name=ckd model=cap_cmim w=11u l=11u spiceprefix=x format="@spiceprefix@name @pinlist @model w=@w l=@l"}
 N 6040 -360 6040 -390 {lab=kd}
 C {devices/lab_pin.sym} 6040 -390 0 1 {name=l269 lab=kd}
