@@ -48,15 +48,6 @@ proc mos {kind name x y drain gate source bulk w l note} {
     text [expr {$x - 60}] [expr {$y + 80}] 0.25 $note
 }
 
-# ideal cap to VSS; the instance format leaves m= off the netlist line
-proc load {name x y net value note} {
-    set x [expr {$x + 20}]
-    lappend ::items "C {devices/capa.sym} $x $y 0 0 {name=$name value=$value format=\"@name @pinlist @value\"}"
-    stub $x [expr {$y - 30}] 0 -30 $net 1
-    stub $x [expr {$y + 30}] 0 30 VSS 1
-    text [expr {$x - 60}] [expr {$y + 80}] 0.25 $note
-}
-
 # port list: name, pin symbol, symbol side
 set ports {}
 for {set k 0} {$k < $slices} {incr k} {
@@ -99,7 +90,6 @@ for {set k 0} {$k < $slices} {incr k} {
     mos p sp$k $left [row 2] OUTS lselb$k BUS$k VDD 0.3u 0.13u "spare gate, on with lsel$k"
     mos n in$k $right [row 3] lselb$k LSEL$k VSS VSS 0.15u 0.13u "lsel$k inverter"
     mos p ip$k $left [row 3] lselb$k LSEL$k VDD VDD 0.3u 0.13u "lsel$k inverter"
-    load cbus$k $right [row 4] BUS$k 20f "wire load on bus$k"
 }
 
 # spare slice
@@ -110,7 +100,6 @@ mos n ln$slices $right [row 1] OUTS LSEL$slices LINE VSS 0.3u 0.13u "spare line 
 mos p lp$slices $left [row 1] OUTS lselb$slices LINE VDD 0.3u 0.13u "spare line gate, on with lsel$slices"
 mos n in$slices $right [row 3] lselb$slices LSEL$slices VSS VSS 0.15u 0.13u "lsel$slices inverter"
 mos p ip$slices $left [row 3] lselb$slices LSEL$slices VDD VDD 0.3u 0.13u "lsel$slices inverter"
-load couts $right [row 4] OUTS 10f "wire load on outs, routed past every bus"
 
 # park detect, high while no lsel is
 title 0 "park detect"
@@ -176,9 +165,6 @@ mos n prn 2240 [row 10] LINE PRE PARK VSS 0.3u 0.13u "preset gate, on with pre"
 mos p prp 1920 [row 10] LINE preb PARK VDD 0.3u 0.13u "preset gate, on with pre"
 mos n irn 1600 [row 10] preb PRE VSS VSS 0.15u 0.13u "pre inverter"
 mos p irp 1280 [row 10] preb PRE VDD VDD 0.3u 0.13u "pre inverter"
-load cpark 3200 [row 6] PARK 5f "wire load on park"
-load cline $lines [row 2] LINE 30f "wire load on line"
-text [expr {$lines - 60}] [expr {[row 3] + 40}] 0.25 "the caps override format so their lines carry no m="
 
 # line switches
 title $lines "line switches"
