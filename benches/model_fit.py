@@ -24,6 +24,7 @@ SLOT = 10e-6
 SAMPLE_OPEN = 8.001e-6
 BEFORE_OPEN = 20e-9
 HOLD_FIRST = 204e-6
+HOLD_LOCAL = 220e-6
 HOLD_LAST = 240e-6
 HOLD_LOW_BUS_READ = 248.9e-6
 NEW_REFERENCE_READ = 260e-6
@@ -106,8 +107,11 @@ def fit(args):
         # the spare is parked off the buses in bypass, and takes bus 0 in the hold, at
         # 0.6 V and then at 0.45 V; its droop is the same at either drain voltage
         if k == BUSES:
+            # The held current relaxes faster early in the hold, so the drift across the bus
+            # step is taken from the last 20 us before it. The step moves the current by only
+            # about 0.03%, which the average over the whole hold can swamp.
             guess = float(np.mean(parameters["r_out"]))
-            d = (exponent(HOLD_LAST, guess) - exponent(HOLD_FIRST, guess)) / (HOLD_LAST - HOLD_FIRST)
+            d = (exponent(HOLD_LAST, guess) - exponent(HOLD_LOCAL, guess)) / (HOLD_LAST - HOLD_LOCAL)
             drift = math.exp(d * (HOLD_LOW_BUS_READ - HOLD_LAST) / (n * ut))
             level_ratio = read(current, HOLD_LOW_BUS_READ, "spare at the low bus") \
                 / read(current, HOLD_LAST, "spare at the bus") / drift

@@ -46,7 +46,7 @@ layout = db.Layout()
 layout.read(gds)
 bbox = layout.top_cell().dbbox().enlarged(1.0, 1.0)
 long_block = bbox.width() > 3 * bbox.height()
-width = WIDTH if long_block else int(WIDTH * 0.4)
+width = WIDTH if long_block else int(min(0.4 * WIDTH, 0.3 * WIDTH * bbox.width() / bbox.height()))
 h1 = int(width * bbox.height() / bbox.width())
 whole = render(bbox, width, h1)
 parts = [whole]
