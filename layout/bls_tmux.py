@@ -15,11 +15,12 @@ top = ly.create_cell(TOP)
 
 L = {name: ly.layer(*ld) for name, ld in {
     "Activ": (1, 0), "GatPoly": (5, 0), "Cont": (6, 0), "Metal1": (8, 0), "Via1": (19, 0),
-    "Metal2": (10, 0), "Via2": (29, 0), "Metal3": (30, 0), "NWell": (31, 0),
+    "Metal2": (10, 0), "Via2": (29, 0), "Metal3": (30, 0), "Via3": (49, 0), "Metal4": (50, 0),
+    "NWell": (31, 0),
     "Metal1.text": (8, 25), "Metal3.text": (30, 25),
 }.items()}
-METALS = ["Metal1", "Metal2", "Metal3"]
-CUTS = {"Metal1": "Via1", "Metal2": "Via2"}
+METALS = ["Metal1", "Metal2", "Metal3", "Metal4"]
+CUTS = {"Metal1": "Via1", "Metal2": "Via2", "Metal3": "Via3"}
 
 
 def rect(layer, x1, y1, x2, y2):
@@ -101,7 +102,7 @@ def drop(net, x, y):
     on_m3(net, x, y)
 
 
-W = 52.7                                    # cell width
+W = 58.7                                    # cell width
 X0, STRIP, COLB = 1.5, 5.0, 2.5             # first strip, strip pitch, second device column
 Y0, BAND = 1.2, 7.2                         # first band, band pitch
 Y_PORT = 0.25                               # bottom ends of the port lines
@@ -120,8 +121,8 @@ def band(b):
     return Y0 + BAND * b
 
 
-def nmos_gate_below(xg, yact, ygc):
-    xc = xg + 0.745
+def nmos_gate_below(xg, yact, ygc, reach=0.745):
+    xc = xg + reach
     rect("GatPoly", xg - 0.065, ygc - 0.15, xg + 0.065, yact)
     rect("GatPoly", xg - 0.065, ygc - 0.15, xc + 0.15, ygc + 0.15)
     gate_contact(xc, ygc)
@@ -140,16 +141,19 @@ def um(w):
     return float(w.rstrip("u"))
 
 
-def tg(p, y0, wn, wp, line=None):
+def tg(p, y0, wn, wp, line=None, left_pad=True, right_pad=True, reach=0.745):
     """Transmission gate, NMOS under PMOS, NMOS gate contact at p + 1.15 below. With line the
     PMOS contact sits between the rows, away from the pad named by line, whose vertical runs
-    up to LINE over the PMOS row. Returns the PMOS contact."""
+    up to LINE over the PMOS row; with line left it sits reach right of the gate. A pad left
+    out leaves its two contacts for the caller to join. Returns the PMOS contact."""
     nmos(wn, "0.13u", p, y0 + YN)
     pmos(wp, "0.13u", p, y0 + YP)
     ytop = y0 + YP + um(wp)
     y_line = y0 + Y_LINE + 0.1
-    rect("Metal1", p + 0.07, y0 + YN, p + 0.23, y_line if line == "left" else ytop)
-    rect("Metal1", p + 0.58, y0 + YN, p + 0.74, y_line if line == "right" else ytop)
+    if left_pad:
+        rect("Metal1", p + 0.07, y0 + YN, p + 0.23, y_line if line == "left" else ytop)
+    if right_pad:
+        rect("Metal1", p + 0.58, y0 + YN, p + 0.74, y_line if line == "right" else ytop)
 
     xg = p + 0.405
     nmos_gate_below(xg, y0 + YN, y0 + YGN)
@@ -157,7 +161,7 @@ def tg(p, y0, wn, wp, line=None):
         return pmos_gate_above(xg, ytop, y0 + YGP), y0 + YGP
     ygc = y0 + YGP_LOW
     if line == "left":
-        return nmos_gate_below(xg, y0 + YP, ygc), ygc
+        return nmos_gate_below(xg, y0 + YP, ygc, reach), ygc
     xc = xg - 0.755
     rect("GatPoly", xg - 0.065, ygc - 0.15, xg + 0.065, y0 + YP)
     rect("GatPoly", xc - 0.15, ygc - 0.15, xg + 0.065, ygc + 0.15)
@@ -199,6 +203,7 @@ for b in range(3):
         pcell("ntap1", {"w": "1u", "l": "1u"}, xt, y0 + R_VDD[0] - 0.1)
 
 B1, B2, B3 = band(0), band(1), band(2)
+Y_STRAP = B3 + 5.9                          # OUTS strap on Metal4 over the third band's VDD rail
 
 # column slices
 for k in range(9):
@@ -227,8 +232,8 @@ for k in range(9):
 
     if k < 8:
         _, ygp = tg(x, B2, "0.5u", "0.5u")
-        _, ygp_b = tg(x + COLB, B2, "0.3u", "0.3u")
-        rect("Metal1", x + 0.58, B2 + Y_EXIT - 0.1, x + COLB + 0.23, B2 + Y_EXIT + 0.1)   # bus strap
+        _, ygp_b = tg(x + COLB, B2, "0.3u", "0.3u", left_pad=False, right_pad=False)
+        rect("Metal1", x + 0.58, B2 + Y_EXIT - 0.1, x + COLB - 0.14, B2 + Y_EXIT + 0.1)   # bus strap
         stack(output, x + 0.15, B2 + Y_EXIT)
         stack(f"BUS{k}", x + 0.66, B2 + Y_EXIT)
         stack(lsel, x + 1.15, ygp)
@@ -241,7 +246,29 @@ for k in range(9):
         via(x + 1.15, B2 + YGN, "Metal2", "Metal3")
         on_m3(lsel, x + 1.15, B2 + YGN)
         jog(lselb, x + COLB + 1.15, x + 1.65, ygp_b)
-        via(x + COLB + 0.66, B2 + Y_OUTS, "Metal1", "Metal2")
+
+        # The spare gate's two halves are joined apart: BUS on Metal1 round the left, OUTS
+        # up its own line between VSS lines to the strap over the third band, so that OUTS
+        # runs beside no OUT or BUS line.
+        rect("Metal1", x + COLB - 0.3, B2 + YN + 0.02, x + COLB - 0.14, B2 + YP + 0.28)
+        for y in (B2 + YN + 0.02, B2 + YP + 0.02):
+            rect("Metal1", x + COLB - 0.3, y, x + COLB + 0.23, y + 0.26)
+        x_outs = x + COLB + 0.735
+        stack("OUTS", x_outs, B2 + YN + 0.15, m2=(-0.145, 0.355))
+        stack("OUTS", x_outs, B2 + YP + 0.15, m2=(-0.355, 0.145))
+        via(x_outs, Y_STRAP, "Metal3", "Metal4")
+        on_m3("OUTS", x_outs, Y_STRAP)
+        # VSS lines keep OUTS and this slice's selects off the next OUT. They stay 0.9 um
+        # from OUTS so as to add little to it, and the last one runs down beside the OUTS port.
+        vline("Metal3", x + 4.15, Y_PORT if k == 7 else B2 + 0.4, B2 + 5.6)
+        stack("VSS", x + 4.15, B2 + 0.4)
+        vline("Metal3", x + 2.65, Y_PORT, B2 + 1.6)
+        vline("Metal4", x + 2.65, Y_PORT, B2 + Y_EXIT)
+        for y in (B1 + 0.4, B2 + 0.4):
+            stack("VSS", x + 2.65, y)
+            via(x + 2.65, y, "Metal3", "Metal4")
+        vline("Metal3", x + 2.15, B3 + 0.4, B3 + 3.1)
+        stack("VSS", x + 2.15, B3 + 0.4)
 
     # The line gate's PMOS contact lies left of its gate, beside OUT, so that lselb comes
     # nowhere near LINE. lselb crosses to the slot left of the strip over the VDD rail below.
@@ -259,61 +286,98 @@ for k in range(9):
     on_m3(output, x + 0.15, Y_PORT)
     if k < 8:
         label("Metal3", f"BUS{k}", x + 0.66, Y_PORT + 0.1)
-        on_m3(f"BUS{k}", x + 0.66, Y_PORT)
+
+        # BUS climbs on Metal4 over a VSS line in its own track, so that OUT and LSEL face
+        # VSS rather than BUS. Its two Metal3 pieces are drawn 0.29 by 0.5 um for M3.d.
+        rect("Metal3", x + 0.515, Y_PORT - 0.145, x + 0.805, Y_PORT + 0.395)
+        via(x + 0.66, Y_PORT + 0.25, "Metal3", "Metal4")
+        vline("Metal4", x + 0.66, Y_PORT + 0.25, B2 + Y_EXIT)
+        via(x + 0.66, B2 + Y_EXIT, "Metal3", "Metal4")
+        rect("Metal3", x + 0.515, B2 + Y_EXIT - 0.145, x + 0.805, B2 + Y_EXIT + 0.355)
+        vline("Metal3", x + 0.66, Y_PORT + 0.8, B2 + 2.2)
+        for y in (B1 + 0.4, B2 + 0.4):
+            stack("VSS", x + 0.66, y)
 
 # OUTS and parked straps
-hline("Metal2", sx(0) + COLB + 0.66, sx(8) + COLB + 0.66, B2 + Y_OUTS)
+hline("Metal4", sx(0) + COLB + 0.735, sx(8) + 0.15, Y_STRAP)
+via(sx(8) + 0.15, Y_STRAP, "Metal3", "Metal4")
+on_m3("OUTS", sx(8) + 0.15, Y_STRAP)
+hline("Metal2", sx(8) + 0.15, sx(8) + COLB + 0.15, B2 + Y_OUTS)
 drop("OUTS", sx(8) + 0.15, B2 + Y_OUTS)
 hline("Metal2", sx(0) + COLB + 0.12, sx(9) + COLB + 1.15, B1 + YN + 0.15, w=0.29)
 
-# Strip 8 holds the park gate and the preset gate. Both keep PARK on their right pad, where
+# Strip 8 holds the park gate and the preset gate. Both keep PARK on their right side, where
 # it climbs between two VSS lines, and their PMOS contacts beside PARK rather than OUTS or LINE.
-x8, x9 = sx(8), sx(9)
+x8, xp, x9 = sx(8), sx(9), sx(10)
 xc, yc = tg(x8 + COLB, B2, "0.3u", "0.3u")
 via(x8 + COLB + 0.15, B2 + Y_OUTS, "Metal1", "Metal2")
 stack("PARK", x8 + COLB + 0.66, B2 + Y_EXIT)
 drop("parked", x8 + 2.15, B1 + YN + 0.15)
 jog("parked", x8 + COLB + 1.15, x8 + 2.15, B2 + YGN)
-jog("parkedb", xc, x9 + COLB + 0.66, yc)
+jog("parkedb", xc, xp + COLB + 0.66, yc)
 
-xc, yc = tg(x8 + COLB, B3, "0.3u", "0.3u", line="left")
-stack("PARK", x8 + COLB + 0.66, B3 + Y_EXIT)
+# The preset gate joins its PARK contacts on Metal2 and has its PMOS contact 1 um right of
+# them, so that preb keeps off PARK.
+xc, yc = tg(x8 + COLB, B3, "0.3u", "0.3u", line="left", right_pad=False, reach=1.245)
+stack("PARK", x8 + COLB + 0.66, B3 + YN + 0.15, m2=(-0.145, 0.355))
+stack("PARK", x8 + COLB + 0.66, B3 + YP + 0.15, m2=(-0.355, 0.145))
 jog("PRE", x8 + COLB + 1.15, x8 + 4.65, B3 + YGN)
-jog("preb", xc, x8 + 4.15, yc)
+stack("preb", xc, yc)
 
-# pre, parked, calen and paden inverters, ICAL and PAD gates
-inverter(x9, B1)
-jog("PRE", x9 + 1.15, x8 + 4.65, B1 + YGN)
-jog("preb", x9 + 0.66, x8 + 4.15, B1 + Y_JOG)
-inverter(x9 + COLB, B1)
-via(x9 + COLB + 1.15, B1 + YGN, "Metal1", "Metal2")
-vline("Metal2", x9 + COLB + 1.15, B1 + YGN, B1 + YN + 0.15)
-stack("parkedb", x9 + COLB + 0.66, B1 + Y_JOG2)
+# pre and parked inverters, left of ICAL so that none of their lines crosses it
+inverter(xp, B1)
+jog("PRE", xp + 1.15, x8 + 4.65, B1 + YGN)
+jog("preb", xp + 0.66, x8 + 4.15, B1 + Y_JOG)
+inverter(xp + COLB, B1)
+via(xp + COLB + 1.15, B1 + YGN, "Metal1", "Metal2")
+vline("Metal2", xp + COLB + 1.15, B1 + YGN, B1 + YN + 0.15)
+stack("parkedb", xp + COLB + 0.66, B1 + Y_JOG2)
 
+# calen and paden inverters, ICAL and PAD gates
 inverter(x9, B2)
 jog("CALEN", x9 + 1.15, x9 + 1.65, B2 + YGN)
-stack("calenb", x9 + 0.66, B2 + Y_JOG)
+jog("calenb", x9 + 0.66, x9 + 2.15, B2 + Y_JOG)
 inverter(x9 + COLB, B2)
 jog("PADEN", x9 + COLB + 1.15, x9 + 4.15, B2 + YGN)
 jog("padenb", x9 + COLB + 0.66, x9 + 4.65, B2 + Y_JOG)
 
-xc, yc = tg(x9, B3, "0.5u", "0.5u", line="left")
-jog("ICAL", x9 + 0.66, x9 + 0.15, B3 + Y_EXIT)
+# The ICAL gate does the same with its PMOS contact 1.5 um right of ICAL, and the PAD gate
+# sits 1 um further right to make room. calenb then keeps off ICAL and LINE.
+xc, yc = tg(x9, B3, "0.5u", "0.5u", line="left", right_pad=False, reach=1.745)
+via(x9 + 0.66, B3 + YN + 0.25, "Metal1", "Metal2")
+via(x9 + 0.66, B3 + YP + 0.25, "Metal1", "Metal2")
+vline("Metal2", x9 + 0.66, B3 + YN + 0.25, B3 + YP + 0.25)
+hline("Metal2", x9 + 0.66, x9 + 0.15, B3 + Y_EXIT)
+drop("ICAL", x9 + 0.15, B3 + Y_EXIT)
 jog("CALEN", x9 + 1.15, x9 + 1.65, B3 + YGN)
-jog("calenb", xc, x9 + 0.66, yc, w=0.29)
-xc, yc = tg(x9 + COLB, B3, "0.5u", "0.5u", line="left")
-jog("PAD", x9 + COLB + 0.66, x9 + COLB + 0.15, B3 + Y_EXIT)
-jog("PADEN", x9 + COLB + 1.15, x9 + 4.15, B3 + YGN)
-jog("padenb", xc, x9 + 4.65, yc)
+stack("calenb", xc, yc)
 
-for net, x in (("PRE", x8 + 4.65), ("ICAL", x9 + 0.15), ("CALEN", x9 + 1.65), ("PAD", x9 + 2.65),
+# VSS bar between calenb and LINE
+rect("Metal1", x9 + 1.0, B3 + YP, x9 + 3.2, B3 + YP + 0.5)
+stack("VSS", x9 + 1.3, B3 + YP + 0.25)
+vline("Metal3", x9 + 1.3, B3 + YP + 0.25, band(3) + 0.4)
+stack("VSS", x9 + 1.3, band(3) + 0.4)
+
+xpad = x9 + COLB + 1.0
+xc, yc = tg(xpad, B3, "0.5u", "0.5u", line="left")
+jog("PAD", xpad + 0.66, xpad + 0.15, B3 + Y_EXIT)
+jog("PADEN", xpad + 1.15, x9 + 4.15, B3 + YGN)
+stack("padenb", xc, yc)
+
+for net, x in (("PRE", x8 + 4.65), ("ICAL", x9 + 0.15), ("CALEN", x9 + 1.65), ("PAD", xpad + 0.15),
                ("PADEN", x9 + 4.15)):
     label("Metal3", net, x, Y_PORT + 0.1)
     on_m3(net, x, Y_PORT)
 
+# VSS lines beside ICAL
+for x in (x9 - 0.35, x9 + 0.65):
+    vline("Metal3", x, Y_PORT, B3 + 4.4)
+    for b in range(3):
+        stack("VSS", x, band(b) + 0.4)
+
 # LINE is one Metal1 strap over the PMOS row of the third band, between the gates' own
 # rows and the VDD rail, so that no control line runs beside it.
-rect("Metal1", sx(0) + 0.58, B3 + Y_LINE - 0.1, x9 + COLB + 0.23, B3 + Y_LINE + 0.1)
+rect("Metal1", sx(0) + 0.58, B3 + Y_LINE - 0.1, xpad + 0.23, B3 + Y_LINE + 0.1)
 
 # analog rows
 YA = band(3)
