@@ -1,5 +1,8 @@
 import os
-import klayout.db as db
+import sys
+
+sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
+from sg13 import Drawing  # noqa: E402
 
 try:
     out  # noqa: F821  (set with -rd out=PATH)
@@ -8,60 +11,10 @@ except NameError:
 
 TOP = "bls_tmux"
 
-ly = db.Layout()
-ly.technology_name = "sg13g2"
-ly.dbu = 0.001
-top = ly.create_cell(TOP)
-
-L = {name: ly.layer(*ld) for name, ld in {
-    "Activ": (1, 0), "GatPoly": (5, 0), "Cont": (6, 0), "Metal1": (8, 0), "Via1": (19, 0),
-    "Metal2": (10, 0), "Via2": (29, 0), "Metal3": (30, 0), "Via3": (49, 0), "Metal4": (50, 0),
-    "NWell": (31, 0),
-    "Metal1.text": (8, 25), "Metal3.text": (30, 25),
-}.items()}
-METALS = ["Metal1", "Metal2", "Metal3", "Metal4"]
-CUTS = {"Metal1": "Via1", "Metal2": "Via2", "Metal3": "Via3"}
-
-
-def rect(layer, x1, y1, x2, y2):
-    top.shapes(L[layer]).insert(db.DBox(min(x1, x2), min(y1, y2), max(x1, x2), max(y1, y2)))
-
-
-def hline(layer, x1, x2, y, w=0.2):
-    rect(layer, min(x1, x2) - 0.145, y - w / 2, max(x1, x2) + 0.145, y + w / 2)
-
-
-def vline(layer, x, y1, y2, w=0.2):
-    rect(layer, x - w / 2, min(y1, y2) - 0.145, x + w / 2, max(y1, y2) + 0.145)
-
-
-def via(x, y, lower, upper):
-    """Cuts from metal lower up to metal upper at (x, y), each with a square landing."""
-    for m in METALS[METALS.index(lower):METALS.index(upper)]:
-        rect(CUTS[m], x - 0.095, y - 0.095, x + 0.095, y + 0.095)
-    for m in METALS[METALS.index(lower):METALS.index(upper) + 1]:
-        h = 0.155 if m == "Metal1" else 0.145
-        rect(m, x - h, y - h, x + h, y + h)
-
-
-def gate_contact(x, y):
-    rect("GatPoly", x - 0.15, y - 0.15, x + 0.15, y + 0.15)
-    rect("Cont", x - 0.08, y - 0.08, x + 0.08, y + 0.08)
-    rect("Metal1", x - 0.155, y - 0.155, x + 0.155, y + 0.155)
-
-
-def label(layer, text, x, y):
-    top.shapes(L[layer + ".text"]).insert(db.DText(text, db.DTrans(db.DVector(x, y))))
-
-
-_pcells = {}
-
-
-def pcell(name, params, x, y, rot=0):
-    key = (name, tuple(sorted(params.items())))
-    if key not in _pcells:                 # one PCell variant at a time
-        _pcells[key] = ly.create_cell(name, "SG13_dev", params)
-    top.insert(db.DCellInstArray(_pcells[key].cell_index(), db.DCplxTrans(1, rot, False, db.DVector(x, y))))
+drawing = Drawing(TOP)
+ly, top = drawing.layout, drawing.top
+rect, hline, vline, via = drawing.rect, drawing.hline, drawing.vline, drawing.via
+gate_contact, label, pcell = drawing.gate_contact, drawing.label, drawing.pcell
 
 
 def nmos(w, l, x, y, rot=0):

@@ -12,7 +12,7 @@ drawn_lef := $(drawn_cells:%=build/lef/%.lef)
 layout: $(drawn_gds) $(drawn_lef) build/netlist/bls_sinkarray.spice
 
 # each block drawn from the kit's PCells by a script of its own; the GDS stays in build/
-$(drawn_gds): build/layout/%.gds: layout/%.py
+$(drawn_gds): build/layout/%.gds: layout/%.py layout/sg13.py
 	mkdir -p $(@D)
 	$(layout_klayout) -rd out=$@ -r $< || { rm -f $@; exit 1; }
 
