@@ -7,13 +7,16 @@ each block also ran where the allowed ranges cross: slow process at 1.08 V and
 70 C, fast process at 1.08 V and 70 C, and each process with the passives at
 the opposite extreme (corners slow_bcs and fast_wcs of
 signoff/crossings/passives.toml). The slow corner itself is the slow and cold
-case. Every run is one `signoff sim` of commit 4093d56 with ``--samples 0``,
-with bls_sinkarray from its extracted layout and bls_ref, bls_tmux and
-bls_pixel from their schematics. The hold bench runs at 70 C at every process,
-as its row does, so its slow and cold case is the slow and hot one.
+case. Every run is one `signoff sim` of commit 4d980f0 with ``--samples 0``,
+with every block from its extracted layout, and the slow and cold figures are
+those of the CI run of the same commit. The hold bench runs at 70 C at every
+process, as its row does, so its slow and cold case is the slow and hot one.
 
 Commands (BENCH is startup, busrange, settle, hold, testpad, noise, loop,
-booster or bypass_level):
+booster or bypass_level; the benches of the blocks' own configurations,
+ref_copy, line_leak and follower, run with signoff/bls_ref.toml,
+signoff/bls_tmux.toml and signoff/bls_pixel.toml in place of
+signoff/buslinesink.toml):
 
 .. list-table::
    :header-rows: 1
@@ -46,23 +49,23 @@ Figures, with the limit of the row that the figure serves:
      - fast, wcs
      - Met
    * - startup.time_us (40, own row)
-     - 25.2
-     - 30.4
-     - 23.9
-     - 25.2
-     - 27.6
+     - 26.7
+     - 32.6
+     - 28.0
+     - 27.2
+     - 25.0
      - yes
    * - busrange.delta_pct (2)
-     - 0.016
-     - 0.060
+     - 0.017
+     - 0.058
      - 0.030
-     - 0.019
-     - 0.078
+     - 0.020
+     - 0.076
      - yes
    * - settle.error_pct (0.5)
      - 0.014
      - 0.033
-     - 0.0099
+     - 0.0095
      - 0.015
      - 0.019
      - yes
@@ -74,58 +77,58 @@ Figures, with the limit of the row that the figure serves:
      - 0.0026
      - yes
    * - hold.drift_pct at 70 C, bus 0.3 and 0.8 V (1)
-     - 0.056
-     - 0.280
-     - 0.056
-     - 0.067
-     - 0.146
+     - 0.055
+     - 0.279
+     - 0.055
+     - 0.066
+     - 0.144
      - yes
    * - testpad.error_pct (1)
      - 0.014
-     - 0.011
-     - 0.0098
-     - 0.016
-     - 0.0099
+     - 0.0097
+     - 0.0092
+     - 0.015
+     - 0.0079
      - yes
    * - noise.held_noise_pct (0.2, own row, estimate)
-     - 0.100
+     - 0.106
      - 0.106
      - 0.094
-     - 0.108
+     - 0.113
      - 0.097
      - yes
    * - loop.phase_margin_deg (at least 60, own row)
-     - 95.0
-     - 95.6
-     - 94.7
+     - 95.1
      - 95.8
-     - 94.9
+     - 94.8
+     - 95.9
+     - 95.0
      - yes
    * - booster.phase_margin_deg (at least 60, own row)
-     - 69.0
+     - 68.9
      - 66.6
      - 68.1
-     - 69.0
+     - 68.9
      - 66.3
      - yes
    * - bypass_level.ical_err_pct (1, own row)
-     - 0.068
-     - 0.347
-     - 0.062
-     - 0.068
+     - 0.067
+     - 0.345
+     - 0.061
+     - 0.067
      - 0.235
      - yes
    * - bypass_level.nd_match_mv (0.5, own row)
      - 0.24
-     - 0.29
+     - 0.28
      - 0.46
      - 0.24
-     - 0.25
+     - 0.23
      - yes
    * - bypass_level.headroom_mv (at least 50, own row)
      - 215
      - 95
-     - 159
+     - 160
      - 215
      - 93
      - yes
@@ -143,11 +146,39 @@ Figures, with the limit of the row that the figure serves:
      - 338
      - 344
      - yes
+   * - ref_copy.copy_err_pct (1, bls_ref)
+     - 0.055
+     - 0.314
+     - 0.056
+     - not run
+     - not run
+     - yes
+   * - line_leak.leak_pa at 70 C (100, bls_tmux)
+     - 2.7
+     - 5.4
+     - 2.7
+     - not run
+     - not run
+     - yes
+   * - follower.gain (at least 0.64, bls_pixel)
+     - 0.758
+     - 0.727
+     - 0.734
+     - not run
+     - not run
+     - yes
 
 Every block meets its rows at every crossing. The regulated cascode holds the
 sink drain at VDSR at the two hot cases at 1.08 V, where the plain cascode had
-missed the bus range (2.01% and 3.32%), so the bus range now stays under 0.08%.
+missed the bus range (2.01% and 3.32%), so the bus range stays under 0.08%.
 The closest margins are the cascode's room in calibration at the fast process
 (93 to 95 mV against 50 mV), VDSR at slow process and 70 C (244 mV against
 250 mV) and the sink drain match there (0.46 mV against 0.5 mV), which rise
-with temperature because VDSR does.
+with temperature because VDSR does. Start-up at fast process and 1.08 V takes
+32.6 us against the 40 us of the own row, 2.2 us more than with the reference
+and the mux from their schematics.
+
+The passive crossings were not run for ref_copy, line_leak and follower. The
+mux and the pixel hold no passive device, and in bls_ref only the rppd between
+IREF and VB and the capacitors, none of which carries current at the operating
+point that ref_copy reads.

@@ -194,16 +194,14 @@ model-hold`, below). A corrected-mode pad reading should be taken within
 Results
 -------
 
-The figures come from one whole sign-off run of commit 4093d56
-(`signoff run signoff/buslinesink.toml`, 23 minutes on eight cores), whose
-circuits and benches the documented commit keeps, and the CI run of commit
-95517ff (`.ci/run` in a clean clone) gave the same figures. The sink array is simulated
-from its extracted layout, and bls_ref, bls_tmux and bls_pixel from their
-schematics with estimated wire loads, so each figure below is labelled
-extracted array. Figures labelled model come from the real-number model with
-its parameters fitted in the same run. Where a row has mismatch samples, the
-range over the eight fixed-seed samples is given beside the nominal run, which
-has no mismatch.
+The figures come from `.ci/run` in a clean clone of commit 4d980f0 (the whole
+`signoff run` of every configuration, 26.5 minutes on eight cores), whose
+circuits, layouts and benches the documented commit keeps. bls_ref,
+bls_sinkarray, bls_tmux and bls_pixel are all simulated from their extracted
+layouts, so each figure below is labelled extracted. Figures labelled model
+come from the real-number model with its parameters fitted in the same run.
+Where a row has mismatch samples, the range over the eight fixed-seed samples
+is given beside the nominal run, which has no mismatch.
 
 .. list-table::
    :header-rows: 1
@@ -219,92 +217,92 @@ has no mismatch.
      - at most 5%
      - 0.22%
      - 0.12%
-     - 0.30%
-     - extracted array
+     - 0.31%
+     - extracted
    * - Column current error after the first round, eight samples
      - 
-     - 0.81 to 5.34%
-     - 0.78 to 5.80%
-     - 0.63 to 4.66%
-     - extracted array
+     - 0.38 to 6.82%
+     - 0.39 to 7.49%
+     - 0.40 to 5.75%
+     - extracted
    * - Corrected sigma, eight samples (sigma_corrected)
      - at most 1.5%, stretch 0.7%
-     - 0.085 to 0.19%
-     - 0.093 to 0.21%
-     - 0.086 to 0.20%
-     - extracted array
+     - 0.098 to 0.142%
+     - 0.108 to 0.166%
+     - 0.100 to 0.159%
+     - extracted
    * - Bypass sigma, eight samples
      - 
-     - 2.10 to 4.48%
-     - 2.57 to 4.98%
-     - 1.71 to 3.79%
-     - extracted array
+     - 2.47 to 4.71%
+     - 2.75 to 5.20%
+     - 2.22 to 4.31%
+     - extracted
    * - Bypass over corrected sigma (sigma_ratio)
      - at least 5
-     - 20.2 to 30.8
-     - 22.6 to 32.6
-     - 16.3 to 25.0
-     - extracted array
+     - 25.3 to 40.6
+     - 25.2 to 37.9
+     - 20.0 to 31.2
+     - extracted
    * - Mean bypass current against IREF, nominal (bypass_level)
      - at most 5%
      - 0.33%
      - 0.26%
      - 0.12%
-     - extracted array
+     - extracted
    * - Drift over a 100 us hold at 70 C, bus at 0.3 and 0.8 V (hold_drift)
      - at most 1%
      - 
-     - 0.056%
-     - 0.18%
-     - extracted array
+     - 0.055%
+     - 0.17%
+     - extracted
    * - Current change, bus 0.3 to 0.8 V (bus_range and own rows)
      - at most 2%
+     - 0.018%
      - 0.017%
-     - 0.016%
-     - 0.078%
-     - extracted array
+     - 0.076%
+     - extracted
    * - Sink current settling in 10 us (settling)
      - at most 0.5%
      - 0.023%
      - 0.014%
-     - 0.022%
-     - extracted array
+     - 0.021%
+     - extracted
    * - Bus voltage settling in 10 us (bus_settling)
      - at most 0.5%
      - 0.0032%
      - 0.0013%
      - 0.0032%
-     - extracted array
+     - extracted
    * - Test pad against normal mode (test_pad)
      - at most 1%
-     - 0.013%
-     - 0.014%
      - 0.012%
-     - extracted array
+     - 0.014%
+     - 0.010%
+     - extracted
    * - Start-up time (startup, startup_margin)
      - at most 50 us, own 40 us
      - 24.5 us
-     - 25.2 us
-     - 19.0 us
-     - extracted array
+     - 26.7 us
+     - 22.1 us
+     - extracted
    * - Total supply power (power)
      - at most 2.5 uW
      - 2.42 uW
      - 
      - 
-     - extracted array and Liberty
+     - extracted and Liberty
    * - Held noise per refresh, estimate (held_noise)
      - at most 0.2%
      - 0.103%
-     - 0.100%
+     - 0.106%
      - 0.105%
-     - extracted array, .noise
+     - extracted, .noise
    * - Calibration loop phase margin
      - at least 60 deg
-     - 95.4 deg
-     - 95.0 deg
-     - 95.7 deg
-     - extracted array
+     - 95.6 deg
+     - 95.1 deg
+     - 95.8 deg
+     - extracted
    * - Booster loop phase margin, in use and in calibration
      - at least 60 deg
      - 67.3 deg
@@ -313,52 +311,53 @@ has no mismatch.
      - schematic column
    * - Served-column excursion over the slot, nominal (refresh_kick)
      - at most 0.1%, missed
-     - 1.11%
-     - 0.21%
-     - 2.43%
-     - extracted array
+     - 1.14%
+     - 0.63%
+     - 2.52%
+     - extracted
    * - Served-column excursion over the slot, eight samples
      - 
-     - 0.95 to 1.45%
-     - 0.21 to 0.43%
-     - 2.23 to 3.21%
-     - extracted array
+     - 0.93 to 1.36%
+     - 0.66 to 0.90%
+     - 2.09 to 3.14%
+     - extracted
    * - VDSR swing within a slot, nominal
      - printed, budget 0.05 mV
-     - 18.6 uV
-     - 18.3 uV
-     - 27.6 uV
-     - extracted array
+     - 20.0 uV
+     - 17.2 uV
+     - 32.3 uV
+     - extracted
    * - VDSR swing within a slot, eight samples
      - 
-     - 46 to 229 uV
-     - 40 to 313 uV
-     - 55 to 223 uV
-     - extracted array
+     - 37 to 261 uV
+     - 36 to 249 uV
+     - 40 to 311 uV
+     - extracted
    * - Handover step on a bus, nominal
      - printed
-     - 5.7 mV
-     - 0.97 mV
-     - 10.4 mV
-     - extracted array
+     - 8.1 mV
+     - 1.5 mV
+     - 14.8 mV
+     - extracted
    * - Model against transistors (model_agreement)
      - at most 0.3 pp
-     - 0.139 pp
+     - 0.142 pp
      - 
      - 
-     - model and extracted array
+     - model and extracted
    * - Sigma at 300 nA without recalibration, eight samples
      - stretch, at most 5%
-     - 0.44 to 0.75%
+     - 0.48 to 0.94%
      - 
      - 
      - model
 
 The bypass and the corrected currents follow IREF through bls_ref's reference
 diode and calibration copy, whose own mismatch (two strings of four unit sinks
-each, about 2.4% sigma in the copy ratio) moves every bus alike. The corrected
-spread stays at 0.21% at worst, and the mean of the eight buses lies within
-5.8% of IREF in every sample. The VDSR swing and the handover step have no row.
+each, about 2.9% sigma in the copy ratio on the extracted reference) moves
+every bus alike. The corrected spread stays at 0.166% at worst, and the mean of
+the eight buses lies within 7.3% of IREF in every sample (slow, sample 3),
+which also sets the worst column error of the samples (design review, R33). The VDSR swing and the handover step have no row.
 The swing exceeds the 0.05 mV of the plan's budget in the mismatch samples,
 and the design note "Returning column and its drain wiring" covers the
 excursion.
@@ -393,8 +392,8 @@ Sampled noise
 ngspice has no periodic noise analysis, so the noise held on Cc at each
 refresh is an estimate from a .noise run of column 0 in its calibration slot
 (G against VB, 1 kHz to 1 GHz) through the sink's gm/ID. It is 0.103% rms per
-refresh at typical, 0.100% at slow and 0.105% at fast. That is of the order
-of the corrected sigma of the mismatch samples (0.085 to 0.21%), and it adds
+refresh at typical, 0.106% at slow and 0.105% at fast. That is of the order
+of the corrected sigma of the mismatch samples (0.098 to 0.166%), and it adds
 to the spread, because each column draws its own noise at each refresh. The
 transient runs carry no device noise, so the sigma figures above leave it out.
 
@@ -468,7 +467,7 @@ bls_ref and sits 93 mV (fast) to 215 mV (slow) under VB.
    * - sink drain in use (bus 0.6 V) against the reference's
      - 0.25 mV
      - 0.24 mV
-     - 0.25 mV
+     - 0.23 mV
    * - booster loop gain at DC, in use
      - 29.7 dB
      - 31.9 dB
@@ -479,7 +478,7 @@ bls_ref and sits 93 mV (fast) to 215 mV (slow) under VB.
      - 3.4 MHz
    * - booster loop phase margin, in use and in calibration
      - 67.3 and 67.7 deg
-     - 69.0 and 69.0 deg
+     - 68.9 and 68.9 deg
      - 66.3 and 70.3 deg
 
 The loop gain stays under the 40 dB of the plan's budget, because the lv
@@ -495,25 +494,33 @@ Refresh kick
 
 The refresh_kick row judges every bus over the whole slot, from 200 ns after
 any handover on that bus, against the level of the column that holds the bus
-at a slot middle. The held columns move by at most 0.07% at typical (at the
-SMP edge of cycle 8). Two events on the bus of the column in its slot exceed
-the 0.1% of the row, which stays open. In cycle 0 the spare arrives from PARK,
-near the gate level, and its OUT net dips the bus by 5 to 10 mV, which the
-pixel follower restores with a time constant near 0.33 us. At cycle 9 the
+at a slot middle. Two events on the bus of the column in its slot exceed the
+0.1% of the row, which stays open. In cycle 0 the spare arrives from PARK,
+near the gate level, and its OUT net dips the bus by a few millivolts, which
+the pixel follower restores with a time constant near 0.33 us. At cycle 9 the
 column returns from the line, and its cascode gate must move from its
 calibration level to its level in use while charging 11 to 39 fF of drain
 wiring from the bus. The design notes "Spare arrival on its bus" and
 "Returning column and its drain wiring" give the measurements and the
-attempts. A readout that samples the buses from 1.00 to 9.25 us after a slot
-boundary sees every served current within 0.1% of its value at the middle of
-the slot at every corner. The window is printed by doc/plots.py from the
-nominal array runs of the same sign-off run (0.85 to 9.25 us at typical, 0.30
-to 9.25 us at slow, 1.00 to 9.25 us at fast, extracted array).
+attempts.
 
-Power and area
-~~~~~~~~~~~~~~
+The held columns read up to 0.6% at typical and slow at the handover edges of
+cycle 9 and of the slot boundary, against 0.07% with the mux from its
+schematic. Their gates do not move. Each held bus takes 0.01 to 0.07 fC of
+displacement charge at such an edge, through the 0.08 to 0.095 fF that is left
+between OUTS and each bus in the drawn mux, and the bench's 100 ns average
+reads that as a current. On a 1 pF bus the same charge is below 0.1 uV (design
+note "Couplings of the mux onto ICAL and the buses"). A readout that samples
+the buses from 1.00 to 8.95 us after a slot boundary sees every served current
+within 0.1% of its value at the middle of the slot at every corner. The window
+is printed by doc/plots.py from the nominal array runs of the same sign-off run
+(0.85 to 8.95 us at typical, 0.30 to 8.95 us at slow, 1.00 to 8.95 us at fast,
+every block extracted).
 
-The total supply power at typical is 2.42 uW. The analog blocks take 1.64 uW
+Power
+~~~~~
+
+The total supply power at typical is 2.42 uW. The analog blocks take 1.65 uW
 on transistors over the second round, with the sequencer in d_cosim, and the
 sequencer takes 0.78 uW from the kit's typical Liberty with the switching
 activity of its gate-level netlist. The Liberty figure is pessimistic against
@@ -522,20 +529,89 @@ round of an earlier eight-column sequencer). Of the analog supply current, the
 boosters take about 100 nA (ten at 10 nA and two at about 5 nA), VDSR and VBB
 30 nA, and PARK's copy 125 nA (a quarter-current copy into a 1:4 mirror).
 
-The drawn array, bls_sinkarray, covers 15,311 um2 (363.0 by 42.2 um), the
-area figure of sign-off's run of signoff/bls_sinkarray.toml, against a budget
-of 16,500 um2. Each booster sits beside its cascode under its own capacitor,
-and every held gate, sink drain and the VDSR rail run between VSS lines.
+Layout
+~~~~~~
+
+Every analog block is drawn by a script of its own on the kit's PCells, and
+each has a configuration of its own in which sign-off checks DRC, LVS,
+extraction, the LEF abstract that Magic writes from the GDS, the block's area
+goal and one row on the block alone at the three corners. All four end in
+SIGNOFF PASS in the CI run of the documented commit. The whole-circuit
+benches simulate the four extracted netlists together, with 20 fF on each of
+VB, VDSR and VBB for the routes between the blocks, which are not drawn.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 16 18 12 12 42
+
+   * - Block
+     - Size, um
+     - Area, um2
+     - Goal, um2
+     - Own row: typical, slow, fast (extracted)
+   * - bls_sinkarray
+     - 363.0 by 42.2
+     - 15,311
+     - 16,500
+     - pedestal on G 9.7, 14.7, 12.3 uV (at most 90 uV); crosstalk onto a
+       held gate 0.0071, 0.0077, 0.0063% (at most 0.01%)
+   * - bls_ref
+     - 96.1 by 65.2
+     - 6,266
+     - 6,500
+     - calibration copy 0.109, 0.055, 0.293% (at most 1%)
+   * - bls_tmux
+     - 58.3 by 62.8
+     - 3,661
+     - 4,500
+     - leakage onto LINE in test mode at 70 C 3.7, 2.7, 6.8 pA (at most
+       100 pA)
+   * - bls_pixel
+     - 2.4 by 4.5
+     - 10.7
+     - 25
+     - follower gain 0.739, 0.758, 0.728 (at least 0.64)
+
+The three blocks of the IP cover 25,238 um2 of drawn layout, and with the
+sequencer's routed core from the flow (111.8 by 109.6 um, 12,250 um2) the IP
+takes 37,488 um2, or 0.037 mm2, before the routes between the blocks. The
+pixel is a bench load and test vehicle, and is not part of the IP.
+
+The sink array places the nine columns' sinks in a common-centroid row about
+its centre with dummies at both ends, each booster beside its own cascode
+under its capacitor, and every held gate, sink drain and the VDSR rail between
+VSS lines.
 
 .. image:: bls_sinkarray_layout.png
 
-The rest of the IP is not drawn, so its area is an estimate from the devices.
-bls_ref takes about 6,500 um2 (4,900 um2 of MIM for VB, VDSR and the start-up
-aid, with its 81 transistors beside and under it), and bls_tmux about 4,500 um2
-as a strip of nine slices along the array with PARK, its copy and its booster
-(the five 4 by 20 um PMOS of the copy mirror take 400 um2 of gate). The
-sequencer's routed core from the flow is 111.8 by 109.6 um (12,250 um2). The
-whole IP is therefore about 38,600 um2, or 0.039 mm2.
+bls_ref places every device under the VB and VDSR capacitors, whose Metal5
+bottom plates are on VSS and screen the wiring from the top plates. The
+reference diode and the calibration copy come from one array of 0.2 by 4 um
+units in four rows, each reading dummy, reference, copy, copy, reference,
+dummy, so both are common-centroid in x, and the PMOS mirror pair is stacked
+with a shared gate between dummies. No switching net couples onto VB or VDSR
+in the extracted layout. VB carries 61 fF of wiring and VDSR 22 fF, mostly to
+VSS.
+
+.. image:: bls_ref_layout.png
+
+bls_tmux holds the nine slices in three device bands, with every port on its
+bottom edge except VB, VDSR and VBB. LINE is one short strap over the line
+gates, the preset gate and the ICAL and PAD gates, 11 fF of wiring against the
+30 fF of the budget. PARK's 18 units and the copy's 8 units share one row in
+a common-centroid order with a dummy at each end, and the copy's five 4 by 20 um
+PMOS sit side by side with the diode in the middle. ICAL and PARK run between
+VSS lines, every bus climbs on Metal4 over a VSS line, and OUTS runs on
+Metal4 above the OUT lines. No switching net couples more than 0.05 fF onto
+ICAL, LINE or PARK, and OUTS couples at most 0.095 fF onto a bus.
+
+.. image:: bls_tmux_layout.png
+
+bls_pixel shares one diffusion between the follower and the select device,
+with the reset PMOS in its own n-well above them, so the photodiode node is
+one short Metal1 strip with 0.41 fF of wiring.
+
+.. image:: bls_pixel_layout.png
 
 Model
 -----
@@ -563,7 +639,7 @@ three rounds and the model on the same slot timing and bus levels, and
 compares the two at the middle of every slot of the third round.
 
 Parameters fitted at typical without mismatch, and the comparison (model
-bench in the same sign-off run, extracted array):
+bench in the same sign-off run, every block extracted):
 
 .. list-table::
    :header-rows: 1
@@ -574,13 +650,13 @@ bench in the same sign-off run, extracted array):
    * - slope factor n, columns and spare
      - 3.45 to 3.46 (against VB, regulated column in bypass)
    * - coupling ratio alpha
-     - 0.794 to 0.813
+     - 0.795 to 0.814
    * - pedestal p
-     - 42 to 130 uV
+     - 34 to 135 uV
    * - droop rate d
-     - -2.32 to -2.40 uV/us
+     - -2.29 to -2.36 uV/us
    * - output resistance R_out at 100 nA
-     - 9.1 to 20.3 GOhm
+     - 8.7 to 9.2 GOhm
    * - bypass mirror ratio
      - 0.9963 to 0.9965
    * - I_cal against IREF
@@ -588,11 +664,11 @@ bench in the same sign-off run, extracted array):
    * - V_cal
      - 352 mV
    * - slope of VB against ln(IREF), as n_ref
-     - 3.68
+     - 3.67
    * - agree_pp, worst column, model against transistors
-     - 0.139 pp (limit 0.3 pp)
+     - 0.142 pp (limit 0.3 pp)
    * - sigma at 300 nA without recalibration (sigma_300n_pct)
-     - 0.46% without mismatch, 0.44 to 0.75% over eight samples (stretch limit 5%)
+     - 0.46% without mismatch, 0.48 to 0.94% over eight samples (stretch limit 5%)
 
 .. image:: plot_model_agreement.png
 
@@ -602,8 +678,8 @@ round most columns still carry their first correction, made while later
 columns were in bypass, and with mismatch those corrections differ from the
 settled ones by up to 0.8 pp (design note "First-round corrections in the
 judged round"). Over the eight fixed-seed samples at typical the worst gap in
-the third round is 0.076 to 0.20 pp, and the corrected sigma of the third
-round is 0.036 to 0.047%, against 0.085 to 0.19% in the judged second round.
+the third round is 0.121 to 0.218 pp, and the corrected sigma of the third
+round is 0.036 to 0.046%, against 0.098 to 0.142% in the judged second round.
 The row holds the model to the transistors at typical without mismatch.
 
 Records on the model
@@ -625,30 +701,30 @@ model-hold` holds every column in test mode for 10 ms, then leaves test mode.
      - Mean error, refreshed
      - Sigma, refreshed
    * - 30 nA
-     - +18.7%
-     - 0.777%
-     - -0.13%
-     - 0.032%
+     - +19.0%
+     - 0.774%
+     - -0.12%
+     - 0.030%
    * - 50 nA
-     - +10.3%
-     - 0.429%
-     - -0.13%
-     - 0.032%
+     - +10.5%
+     - 0.426%
+     - -0.12%
+     - 0.030%
    * - 100 nA
-     - -0.13%
-     - 0.032%
-     - -0.13%
-     - 0.032%
+     - -0.12%
+     - 0.030%
+     - -0.12%
+     - 0.030%
    * - 200 nA
-     - -9.58%
-     - 0.300%
-     - -0.13%
-     - 0.032%
+     - -9.72%
+     - 0.301%
+     - -0.12%
+     - 0.030%
    * - 300 nA
-     - -14.7%
+     - -14.9%
      - 0.462%
-     - -0.13%
-     - 0.032%
+     - -0.12%
+     - 0.030%
 
 The records were run on the parameters that `make model-params` fitted from
 the model bench of the final circuit at typical. Without a refresh the spread
@@ -658,12 +734,12 @@ typical), so the buses carry IREF to the power 0.855. The unrefreshed spread at
 100 nA is the droop by age over a round. After a refresh every level is
 corrected again, since the model keeps p and d in volts and scales R_out with
 the current. In the hold record the mean bus current falls by 2.7% in the
-first ms at typical, by 23.3% over 10 ms, and the spread grows to 0.20%. A full
+first ms at typical, by 23.0% over 10 ms, and the spread grows to 0.19%. A full
 round after leaving test mode restores the corrected currents.
 
-The fitted droop (-2.32 to -2.40 uV/us at typical) is about twice that of the
+The fitted droop (-2.29 to -2.36 uV/us at typical) is about twice that of the
 plain-cascode circuit, and it predicts 0.26% per 100 us at 27 C, more than the
-hold bench on transistors gives at 70 C (0.06 to 0.18%). The fit takes d from
+hold bench on transistors gives at 70 C (0.05 to 0.17%). The fit takes d from
 the held currents of the block run, so any common drift of VB or VDSR in that
 run counts as droop. The difference was not resolved. The hold row is judged
 on the transistors and is met, and a corrected-mode pad reading should still be
@@ -718,7 +794,11 @@ Planted faults
 --------------
 
 Each fault is a patch that sign-off applies to a copy of the project, and the
-row named must fail.
+row named must fail. A slip in a drawn block is patched into its schematic and
+its layout alike, so that LVS still matches and the row, not LVS, catches it.
+Before the mux was drawn, the first circuit fault was the bulk of a bus-gate
+PMOS on VSS. In the drawn mux that slip would need an n-well of its own on
+VSS, so it was replaced by a bus gate with its NMOS half left out.
 
 .. list-table::
    :header-rows: 1
@@ -727,11 +807,13 @@ row named must fail.
    * - Fault
      - Slip
      - Caught by
-   * - tmux_bus_gate_bulk
-     - bulk of a bus-gate PMOS on VSS
+   * - bus_gate_nmos_missing
+     - NMOS half of the bus gate of slice 0 left out, in the schematic and
+       the drawn mux
      - bus_range
    * - spare_gate_wrong_slice
-     - spare gate of slice 3 on the select of slice 2
+     - spare gate of slice 3 on the select of slice 2, in the schematic and
+       the drawn mux
      - model_agreement
    * - booster_inputs_crossed
      - booster pair's gates crossed in column 0 of the drawn array

@@ -6,7 +6,8 @@ requirements and the plan. A second review of the plan and the specification
 added three cases (S1 to S3). A review of the first circuit added R14 to R18,
 a review of the change from a keeper to a spare column added R19 to R22, and
 a review of the drawn circuit and of the regulated-cascode change added R24 to
-R30.
+R30, and drawing bls_ref, bls_tmux and bls_pixel added R31 to R36, each found
+on the extracted layouts.
 Each row gives the failing case found, its severity, the fix taken or the
 reason for none, and the test or run that covers it. A part not built yet is
 named as such, and stands in the pending list of the sign-off.
@@ -317,6 +318,69 @@ named as such, and stands in the pending list of the sign-off.
      - array bench, refresh_kick over the whole slot (the returning column
        is 0.55 to 1.20% off 260 ns after its handover at typical, open);
        booster bench, row booster_phase_margin (66.3 to 69.0 deg)
+   * - R31
+     - In the first drawing of the mux the PRE and ICAL port lines ran side
+       by side, 2.5 fF apart. PRE falls at cycle 1 of every slot as SMP_k
+       closes, which put about 3 fC on ICAL and LINE. With the extracted mux
+       in the whole circuit the served-column excursion at typical rose from
+       1.11% to 1.87%.
+     - degrades margin
+     - The mux was redrawn so that no control line crosses ICAL, which runs
+       between VSS lines. No switching net couples more than 0.05 fF onto
+       ICAL, LINE or PARK in the extracted mux.
+     - array bench, refresh_kick; the extracted mux's couplings (design note
+       "Couplings of the mux onto ICAL and the buses")
+   * - R32
+     - The OUTS strap crossed every OUT and BUS line, 0.34 fF onto each bus.
+       OUTS swings by about 0.3 V at each spare handover, so every held bus
+       took about 0.1 fC, which the 100 ns averages of the array bench read
+       as 0.5 to 1% of the column current.
+     - wrong measurement
+     - OUTS runs on Metal4 above the OUT lines and every bus climbs over a VSS
+       line. 0.08 to 0.095 fF is left, of which about 0.07 fF lies between
+       the contacts of the spare gate itself. A readout that samples the bus
+       voltage sees 0.1 fC on 1 pF as 0.1 uV, but the row judges the current.
+     - array bench, refresh_kick (1.14% at typical after the change)
+   * - R33
+     - The calibration copy sets the mean of every corrected bus. On the
+       extracted reference at typical, 30 mismatch samples give ICAL a sigma
+       of 2.86% against the reference, and up to 7.07%. The drains of the
+       reference diode and the copy differ by 5.3 mV (sigma) through the two
+       boosters' offsets, and each is built from eight 0.2 by 4 um units.
+     - degrades margin
+     - None in this change. The column-to-column spread does not depend on
+       the copy, and the function rows are judged without mismatch. More
+       units in the reference and the copy, and a larger booster pair, would
+       cut it at the cost of area.
+     - ref_copy bench with 30 samples, outside sign-off; bus means in the
+       array bench's mismatch samples (datasheet)
+   * - R34
+     - The pixel's reset level on the bus is 0.69 V at typical, 0.50 V at
+       slow and 0.89 V at fast (follower bench, extracted pixel). At fast the
+       bus sits 90 mV above the 0.8 V top of the range that the bus-range
+       rows judge, and at slow it reaches 0.3 V after about 0.27 V of
+       photodiode swing.
+     - degrades margin
+     - None. The pixel is a test vehicle, and its levels follow its supply
+       and threshold. No bench runs the column with its bus above 0.8 V.
+     - follower bench, row follower_gain (signoff/bls_pixel.toml)
+   * - R35
+     - The start-up aid bench read its leakage from device probes, which do
+       not exist once the extracted netlist renumbers the devices.
+     - wrong measurement
+     - Replicas of the kick devices and the detector are biased from the
+       reference's operating point (design note "Device probes lost once the
+       reference was extracted").
+     - startup_aid bench, row startup_aid_leak
+   * - R36
+     - With the extracted mux the model fit stopped on the spare's output
+       resistance, because the drift of the held current over the whole hold,
+       carried past its end, took out as much as the 0.15 V bus step gave.
+     - wrong measurement
+     - The drift across the step comes from the last 20 us of the hold
+       (design note "Output resistance of the spare in the model's block
+       run").
+     - model bench, row model_agreement; pytest of the fit
    * - S1
      - Sigma over the serving columns leaves out the bus held by the keeper,
        which has only mirror accuracy. One bus 4.5% off among eight gives a

@@ -27,7 +27,7 @@ from matplotlib.transforms import blended_transform_factory  # noqa: E402
 
 LIMITS = ROOT / "signoff" / "buslinesink.limits.toml"
 GENERATOR = "doc/plots.py"
-NETLISTS = "extracted array, schematic reference and mux"
+NETLISTS = "every block from its extracted layout"
 REF = 100e-9
 ROUND = 2
 EDGE_LEAD = 20e-9

@@ -59,7 +59,7 @@ def read_params(path):
     return globals_, columns
 
 
-def block_run(path, order=None, truncate=False):
+def block_run(path, order=None, truncate=False, relax=0.0):
     time = np.unique(np.concatenate((np.arange(0, 2600.5) * 0.1e-6,
                                      [instant - 20e-9 for instant in OPENS])))
     dvb = N_REF * UT * math.log(3)
@@ -108,6 +108,11 @@ def block_run(path, order=None, truncate=False):
         current[calibrating] = REF
         after = time >= OPENS[k] + 1e-6
         current[after] = held(time[after], drain[after])
+
+        # the spare's gate relaxing after the hold starts, as seen on transistors
+        if k == BUSES and relax:
+            hold = time >= 202e-6
+            current[hold] *= np.exp(relax * np.exp(-(time[hold] - 202e-6) / 8e-6) / (n * UT))
         new = time >= 253e-6
         current[new] = held(time[new], drain[new], alpha * dvb)
         currents.append(current)
@@ -142,6 +147,14 @@ def test_parameters_recovered(tmp_path):
         for k in range(COLUMNS):
             assert columns[name][k] == pytest.approx(truth[k], rel=1e-3, abs=1e-7), (name, k)
     assert values["n_mean"] == pytest.approx(np.mean(TRUE["n"]), rel=1e-4)
+
+
+def test_spare_resistance_with_early_relaxation(tmp_path):
+    params = tmp_path / "model.params"
+    raw = block_run(tmp_path / "blocks.raw", relax=1e-3)
+    figures(run("fit", raw, "--temp", TEMP, "--params", params))
+    _, columns = read_params(params)
+    assert columns["r_out"][BUSES] == pytest.approx(TRUE["r_out"][BUSES], rel=0.1)
 
 
 def test_swapped_columns(tmp_path):

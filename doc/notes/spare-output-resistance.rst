@@ -29,3 +29,19 @@ without mismatch).
 
 This note concerns the plain cascode on the shared VCAS, which the regulated
 cascode of every column (design review, R24 and R25) has replaced.
+
+Drift across the bus step
+-------------------------
+
+With the regulated cascode the spare's current moves by only about 0.03% for
+the 0.15 V bus step, 31 pA at typical. Once the mux was simulated from its
+extracted layout, the fit stopped with "the spare gives no positive output
+conductance on bus 0 (ratio 1.00001 for 0.1484 V)". The held current relaxes
+faster early in the hold (0.0059 nA/us from 204 to 220 us, 0.0018 nA/us from
+220 to 240 us, model bench at typical), and the drift taken over the whole
+hold and carried 8.9 us past its end took out 32 pA, as much as the step gave.
+
+The drift across the step now comes from the last 20 us of the hold. The
+spare then reads 9.47 GOhm against 9.15 GOhm for the columns, and the same
+fit of the block run before the mux was drawn gives 8.80 GOhm, where the drift
+over the whole hold had given 20.3 GOhm.
