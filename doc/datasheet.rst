@@ -196,9 +196,10 @@ Results
 
 The figures come from `.ci/run` in a clean clone of commit 4d980f0 (the whole
 `signoff run` of every configuration, 26.5 minutes on eight cores), whose
-circuits, layouts and benches the documented commit keeps. bls_ref,
-bls_sinkarray, bls_tmux and bls_pixel are all simulated from their extracted
-layouts, so each figure below is labelled extracted. Figures labelled model
+circuits, layouts and benches the documented commit keeps, and the CI run of
+commit f8e7ac3 gave the same figures. bls_ref, bls_sinkarray, bls_tmux and
+bls_pixel are all simulated from their extracted layouts, so each figure below
+is labelled extracted. Figures labelled model
 come from the real-number model with its parameters fitted in the same run.
 Where a row has mismatch samples, the range over the eight fixed-seed samples
 is given beside the nominal run, which has no mismatch.

@@ -65,7 +65,8 @@ doc/.
 ## Results
 
 The figures in the tables come from `.ci/run` in a clean clone of commit
-4d980f0, whose circuits, layouts and benches the documented commit keeps.
+4d980f0, whose circuits, layouts and benches the documented commit keeps, and
+`.ci/run` of commit f8e7ac3, which adds the documents, gave the same figures.
 Every block (bls_ref, bls_sinkarray, bls_tmux and bls_pixel) is simulated
 from its extracted layout. Figures of the model come from the real-number model
 with its parameters fitted in the same run. Worst is over the corners that
@@ -243,7 +244,8 @@ corner, so a whole `signoff run` makes 27 array runs, and the power bench one
 more analog run of the same length. The stretch row at 300 nA adds eight
 samples of the model bench. The whole `.ci/run` in a clean clone of commit
 4d980f0, all five configurations with their faults, took 26 min 31 s of wall
-time, against the 30 minutes that CI aims at.
+time, and that of commit f8e7ac3 27 min 3 s, against the 30 minutes that CI
+aims at.
 
 ## Use
 
