@@ -15,12 +15,8 @@ TOP = "bls_ref"
 
 drawing = Drawing(TOP)
 ly, top = drawing.layout, drawing.top
-rect, hline, vline, via = drawing.rect, drawing.hline, drawing.vline, drawing.via
+rect, hline, vline, via, stack = drawing.rect, drawing.hline, drawing.vline, drawing.via, drawing.stack
 gate_contact, label, pcell = drawing.gate_contact, drawing.label, drawing.pcell
-
-
-def stack(x, y, lower, upper):
-    via(x, y, lower, upper, pad=0.4)
 
 
 def route(layer, *points, w=0.2):

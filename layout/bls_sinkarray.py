@@ -19,13 +19,8 @@ XC = WIDTH / 2                             # array centre
 
 drawing = Drawing(TOP)
 ly, top, L = drawing.layout, drawing.top, drawing.layers
-rect, hline, vline, via = drawing.rect, drawing.hline, drawing.vline, drawing.via
+rect, hline, vline, via, stack = drawing.rect, drawing.hline, drawing.vline, drawing.via, drawing.stack
 gate_contact, label, pcell = drawing.gate_contact, drawing.label, drawing.pcell
-
-
-def stack(x, y, lower, upper):
-    """A via stack with landings big enough for the minimum metal area (0.144 um2)."""
-    via(x, y, lower, upper, pad=0.4)
 
 
 def nmos(w, l, x, y):

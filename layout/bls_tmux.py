@@ -122,25 +122,26 @@ def tg(p, y0, wn, wp, line=None, left_pad=True, right_pad=True, reach=0.745):
     return xc, ygc
 
 
-def inverter(q, y0):
-    """0.15u NMOS under a 0.3u PMOS with one gate, contact at q + 1.15 below; output on the right pads."""
+def gate_pair(q, y0):
+    """0.15u NMOS under a 0.3u PMOS with one gate, contact at q + 1.15 below."""
     nmos("0.15u", "0.13u", q - 0.03, y0 + YN)
     pmos("0.3u", "0.13u", q, y0 + YP)
     xg = q + 0.405
     rect("GatPoly", xg - 0.065, y0 + YN + 0.3, xg + 0.065, y0 + YP)
     nmos_gate_below(xg, y0 + YN, y0 + YGN)
+
+
+def inverter(q, y0):
+    """A gate pair with its output on the right pads."""
+    gate_pair(q, y0)
     rect("Metal1", q + 0.58, y0 + YN + 0.02, q + 0.77, y0 + YP + 0.3)
     rect("Metal1", q + 0.04, y0 + R_VSS[1] - 0.01, q + 0.20, y0 + YN + 0.28)
     rect("Metal1", q + 0.07, y0 + YP + 0.02, q + 0.23, y0 + R_VDD[0] + 0.01)
 
 
 def nor_leg(q, y0):
-    """One leg of the lsel nor: series PMOS above a parallel NMOS, gate contact at q + 1.15."""
-    nmos("0.15u", "0.13u", q - 0.03, y0 + YN)
-    pmos("0.3u", "0.13u", q, y0 + YP)
-    xg = q + 0.405
-    rect("GatPoly", xg - 0.065, y0 + YN + 0.3, xg + 0.065, y0 + YP)
-    nmos_gate_below(xg, y0 + YN, y0 + YGN)
+    """One leg of the lsel nor: a gate pair, series PMOS above a parallel NMOS."""
+    gate_pair(q, y0)
     rect("Metal1", q + 0.61, y0 + R_VSS[1] - 0.01, q + 0.77, y0 + YN + 0.28)
 
 

@@ -42,6 +42,10 @@ class Drawing:
             half = 0.155 if metal == "Metal1" else pad / 2
             self.rect(metal, x - half, y - half, x + half, y + half)
 
+    def stack(self, x, y, lower, upper):
+        """A via stack with landings big enough for the minimum metal area (0.144 um2)."""
+        self.via(x, y, lower, upper, pad=0.4)
+
     def gate_contact(self, x, y):
         """Poly pad, contact and Metal1 at (x, y)."""
         self.rect("GatPoly", x - 0.15, y - 0.15, x + 0.15, y + 0.15)

@@ -109,7 +109,7 @@ def block_run(path, order=None, truncate=False, relax=0.0):
         after = time >= OPENS[k] + 1e-6
         current[after] = held(time[after], drain[after])
 
-        # the spare's gate relaxing after the hold starts, as seen on transistors
+        # the spare's held current relaxing faster early in the hold, as in the transistor run
         if k == BUSES and relax:
             hold = time >= 202e-6
             current[hold] *= np.exp(relax * np.exp(-(time[hold] - 202e-6) / 8e-6) / (n * UT))
