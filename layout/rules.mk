@@ -1,7 +1,10 @@
 # Layouts of the drawn blocks, their LEF abstracts, the schematic netlist of the array and the pictures.
 # Included from the Makefile, or: make -f Makefile -f layout/rules.mk TARGET
 
-layout_klayout = KLAYOUT_PATH=$(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout klayout -zz
+# The kit's PCell library rewrites its via_stack module through one fixed file in /tmp each
+# time KLayout starts, so two KLayout runs that start together can break each other's PCells.
+# Every KLayout run here takes one lock for that reason.
+layout_klayout = flock /tmp/sg13g2_pycell.lock env KLAYOUT_PATH=$(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout klayout -zz
 layout_magic = magic -dnull -noconsole -rcfile $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
 
 drawn_cells := $(patsubst layout/%.py,%,$(filter-out layout/plot_layout.py,$(wildcard layout/bls_*.py)))
