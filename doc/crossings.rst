@@ -48,14 +48,14 @@ Figures, with the limit of the row that the figure serves:
      - slow, bcs
      - fast, wcs
      - Met
-   * - startup.time_us (40, own row)
+   * - startup.time_us, 10 us ramp, PAD on 1 MOhm (40, own row)
      - 26.7
      - 32.6
      - 28.0
      - 27.2
      - 25.0
      - yes
-   * - busrange.delta_pct (2)
+   * - busrange.delta_pct, held droop included (2)
      - 0.017
      - 0.058
      - 0.030
@@ -76,7 +76,8 @@ Figures, with the limit of the row that the figure serves:
      - 0.0016
      - 0.0026
      - yes
-   * - hold.drift_pct at 70 C, bus 0.3 and 0.8 V (1)
+   * - hold.drift_pct at 70 C, bus 0.3 and 0.8 V, one column held, the others
+       in bypass (1)
      - 0.055
      - 0.279
      - 0.055
@@ -170,7 +171,13 @@ Figures, with the limit of the row that the figure serves:
 
 Every block meets its rows at every crossing. The regulated cascode holds the
 sink drain at VDSR at the two hot cases at 1.08 V, where the plain cascode had
-missed the bus range (2.01% and 3.32%), so the bus range stays under 0.08%.
+missed the bus range (2.01% and 3.32%), and the busrange bench reads under
+0.08% there. Its figures carry the droop of the held current, which offsets
+part of the change with bus level, so they understate the column's
+sensitivity to its bus (buslinesink datasheet, Results). The start-up figures hold for the
+start-up bench's conditions (supply and IREF ramped together over 10 us, PAD
+to ground through 1 MOhm), and a pad held at a bias during power-up slows
+start-up.
 The closest margins are the cascode's room in calibration at the fast process
 (93 to 95 mV against 50 mV), VDSR at slow process and 70 C (244 mV against
 250 mV) and the sink drain match there (0.46 mV against 0.5 mV), which rise

@@ -188,8 +188,10 @@ Operating modes
 A held offset droops once the refresh stops. At typical the model of the
 array puts the mean bus current 2.7% lower after 1 ms of test mode (`make
 model-hold`, below). A corrected-mode pad reading should be taken within
-100 us of entering test mode, where the hold row keeps the drift under 1%
-(0.18% at worst, fast and 70 C).
+100 us of entering test mode. Over such a hold the hold bench gives a drift of
+0.279% at worst (fast process, 1.08 V, 70 C, document "Crossings outside the
+locked corners"), against the 1% of the hold row. That bench holds one column
+with the other columns in bypass, whereas test mode holds every column.
 
 Results
 -------
@@ -250,13 +252,15 @@ is given beside the nominal run, which has no mismatch.
      - 0.26%
      - 0.12%
      - extracted
-   * - Drift over a 100 us hold at 70 C, bus at 0.3 and 0.8 V (hold_drift)
+   * - Drift over a 100 us hold at 70 C, bus at 0.3 and 0.8 V, one column
+       held with the others in bypass (hold_drift)
      - at most 1%
      - 
      - 0.055%
      - 0.17%
      - extracted
-   * - Current change, bus 0.3 to 0.8 V (bus_range and own rows)
+   * - Current change, bus 0.3 to 0.8 V, held droop included (bus_range
+       and own rows)
      - at most 2%
      - 0.018%
      - 0.017%
@@ -280,7 +284,7 @@ is given beside the nominal run, which has no mismatch.
      - 0.014%
      - 0.010%
      - extracted
-   * - Start-up time (startup, startup_margin)
+   * - Start-up time, bench conditions below (startup, startup_margin)
      - at most 50 us, own 40 us
      - 24.5 us
      - 26.7 us
@@ -369,6 +373,24 @@ reference. It is taken at the middle of each of the nine slots of the second
 round, and the worst instant is reported. The bypass sigma is taken the same
 way before the first refresh.
 
+The busrange bench steps the bus of one held column to 0.3, 0.55 and 0.8 V in
+that order and reads the current at the end of each 5 us step, 6 to 16 us
+after the column returns from its slot. The held current still falls quickly
+then (hold plot below), and that fall offsets part of the rise with bus level,
+so the bench's figures carry the droop and understate the column's sensitivity
+to its bus. The output resistance that the model bench fits at typical, 8.7 to
+9.2 GOhm at 100 nA with the held current's drift left out (Model, below), gives
+0.054 to 0.057% over the 0.5 V range, three times the bench's 0.018%. The
+model bench runs at typical only, so slow and fast have the bench's figures
+alone. The 2% row is met by a wide margin on either figure.
+
+The start-up bench ramps the supply and IREF together from zero over 10 us,
+with every control at its reset level and PAD to ground through 1 MOhm. The
+start-up time runs from the start of the ramp until VB, VDSR and VBB stay
+within 1% of their values at 150 us. A pad held at a bias during power-up
+slows start-up. No bench of the project runs that case, so the start-up
+figures hold for a pad left on a high resistance, as in the bench.
+
 .. image:: plot_sigma_corners.png
 
 .. image:: plot_bus_currents.png
@@ -379,13 +401,26 @@ way before the first refresh.
 
 The plots are written by doc/plots.py (`make plots`) from the run folders of
 the same sign-off run. The bus currents are those of the typical run over the
-second round, each averaged over 100 ns, with readings next to a bus's own
-handover left out. Every bus sits within 0.22% of the reference at typical,
+second round, each averaged over 100 ns. A reading is left out only where its
+average overlaps a handover of its own bus, from 20 ns before the edge to
+200 ns after it. The buses sit below the reference by the offset of the
+calibration copy (I_cal is 0.9986 of IREF in the model fit at typical), and
+each falls between its refreshes by the droop of its held gate. The model's
+fitted droop of -2.3 uV/us puts that fall at about 0.23% over a 90 us round at
+typical, an upper figure, since the fit counts any common drift of VB and VDSR
+as droop (Records on the model). The bus level moves the current little,
 because the regulated cascode holds the sink drain at VDSR whether OUT sits at
 the gate level in calibration or at the pixel's reset level (0.69 V) in use.
+From the fitted output resistance, that reset level against V_cal (352 mV)
+adds about 0.04%. At the handovers the 100 ns averages reach about 1% from the
+reference. Those readings are the refresh kick on the bus of the column in its
+slot, beyond the 200 ns that the plot leaves out, and the displacement charge
+that every held bus takes at the handovers of the other buses (Refresh kick,
+below).
 The hold plot follows one corrected column through 100 us without refresh at
-70 C, and the bus-range plot gives the column current at three bus levels at
-the slow corner and at the two crossings that run hot.
+70 C, with the other columns in bypass. The bus-range plot gives the column
+current at the three levels of the busrange bench, at each corner and at the
+two crossings that run hot, with the held droop in it.
 
 Sampled noise
 ~~~~~~~~~~~~~
@@ -484,8 +519,10 @@ bls_ref and sits 93 mV (fast) to 215 mV (slow) under VB.
 
 The loop gain stays under the 40 dB of the plan's budget, because the lv
 devices' Early voltage at 5 nA per side limits the pair. The figures that the
-gain serves are met with it: the drain moves by well under a millivolt over the
-bus range, and the bus range is at most 0.08% at every corner and crossing.
+gain serves are met with it. The drain moves by well under a millivolt over the
+bus range. The busrange bench reads at most 0.08% at every corner and
+crossing, with the held droop offsetting part of the change, and the fitted
+output resistance gives 0.054 to 0.057% at typical (Results).
 The booster bench opens the loop of a schematic column at CG by double
 injection, with OUT on a 1 pF bus with a pixel in use and on a 30 fF line fed
 by ICAL in calibration.
@@ -740,11 +777,12 @@ round after leaving test mode restores the corrected currents.
 
 The fitted droop (-2.29 to -2.36 uV/us at typical) is about twice that of the
 plain-cascode circuit, and it predicts 0.26% per 100 us at 27 C, more than the
-hold bench on transistors gives at 70 C (0.05 to 0.17%). The fit takes d from
-the held currents of the block run, so any common drift of VB or VDSR in that
-run counts as droop. The difference was not resolved. The hold row is judged
-on the transistors and is met, and a corrected-mode pad reading should still be
-taken within 100 us of entering test mode.
+hold bench on transistors gives at 70 C at the slow and fast corners (0.055 to
+0.17%). The fit takes d from the held currents of the block run, so any common
+drift of VB or VDSR in that run counts as droop. The difference was not
+resolved. The hold row is judged on the transistors and is met, and a
+corrected-mode pad reading should still be taken within 100 us of entering
+test mode.
 
 Verification of the sequencer
 -----------------------------

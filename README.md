@@ -78,11 +78,11 @@ has them. The datasheet gives each figure at each corner.
 | column current error after the first round (function_typical, function) | at most 5% | 0.22% typical, 0.31% all corners | fast |
 | corrected column sigma, all eight buses (sigma_corrected) | at most 1.5% | 0.166% (0.142% typical) | slow, sample 7 |
 | uncorrected over corrected sigma (sigma_ratio) | at least 5 | 25.3 | typical, sample 1 |
-| drift over a 100 us hold at 70 C (hold_drift) | at most 1% | 0.17% | fast, bus 0.3 V |
-| current change, bus 0.3 to 0.8 V (bus_range) | at most 2% | 0.017% | slow |
+| drift over a 100 us hold at 70 C, one column held with the others in bypass (hold_drift) | at most 1% | 0.17% | fast, bus 0.3 V |
+| current change, bus 0.3 to 0.8 V, held droop included (bus_range) | at most 2% | 0.017% | slow |
 | sink current settling in 10 us (settling) | at most 0.5% | 0.023% | typical |
 | test pad against normal mode (test_pad) | at most 1% | 0.014% | slow |
-| start-up time (startup) | at most 50 us | 26.7 us | slow |
+| start-up time, supply and IREF ramped over 10 us, PAD on 1 MOhm (startup) | at most 50 us | 26.7 us | slow |
 | total supply power (power) | at most 2.5 uW | 2.42 uW (1.65 analog, 0.78 sequencer) | typical |
 | model against transistors, worst column (model_agreement) | at most 0.3 pp | 0.142 pp | typical |
 | sequencer bench, failed checks (sequencer_bench) | 0 | 0 | Icarus |
@@ -98,14 +98,14 @@ Rows of the project's own, from the same run:
 
 | row | limit | worst | where |
 |---|---|---|---|
-| bus range at typical and fast (bus_range_typical, bus_range_fast) | at most 2% | 0.018%, 0.076% | typical, fast |
-| bus range at slow process, 1.08 V and 70 C (bus_range_slow_hot) | at most 2% | 0.030% | crossing |
-| bus range at fast process, 1.08 V and 70 C (bus_range_fast_low) | at most 2% | 0.058% | crossing |
+| bus range at typical and fast, held droop included (bus_range_typical, bus_range_fast) | at most 2% | 0.018%, 0.076% | typical, fast |
+| bus range at slow process, 1.08 V and 70 C, held droop included (bus_range_slow_hot) | at most 2% | 0.030% | crossing |
+| bus range at fast process, 1.08 V and 70 C, held droop included (bus_range_fast_low) | at most 2% | 0.058% | crossing |
 | booster loop phase margin, in use and in calibration (booster_phase_margin) | at least 60 deg | 66.3 deg | fast, in use |
 | calibration loop phase margin (calibration_phase_margin) | at least 60 deg | 95.1 deg | slow |
 | bus voltage settling in 10 us (bus_settling) | at most 0.5% | 0.0032% | typical |
 | operating point from the zero-current state (startup_operating_point) | at most 1% | 0.00029% | fast |
-| start-up inside the locked row (startup_margin, startup_slow_hot) | at most 40 us | 26.7 us, 28.0 us at slow process and 70 C | slow |
+| start-up inside the locked row, same ramp (startup_margin, startup_slow_hot) | at most 40 us | 26.7 us, 28.0 us at slow process and 70 C | slow |
 | start-up aid leak once off (startup_aid_leak) | at most 10 pA | 1.1 pA | fast |
 | mean bypass current against the reference (bypass_level) | at most 5% | 0.33% | typical |
 | ICAL against the reference (calibration_copy) | at most 1% | 0.24% | fast |
@@ -117,6 +117,21 @@ Rows of the project's own, from the same run:
 | bls_ref supply current (reference_supply) | at most 350 nA | 344 nA | fast |
 | held noise per refresh, estimate (held_noise) | at most 0.2% | 0.106% | slow |
 | served-column excursion over the whole slot (refresh_kick) | at most 0.1% | 2.52%, missed | fast |
+
+The bus-range figures come from one held column whose bus steps to 0.3, 0.55
+and 0.8 V in that order, 6 to 16 us after the column returns from its slot.
+Its held current still falls then, and that fall offsets part of the rise with
+bus level, so the figures understate the column's sensitivity to its bus. The
+output resistance that the model bench of the same run fits at typical with
+the drift left out (8.7 to 9.2 GOhm, extracted) gives 0.054 to 0.057% over the
+range, against the bench's 0.018% at typical. The start-up time runs from the
+start of a 10 us ramp of the supply and IREF together, with every control at
+its reset level and PAD to ground through 1 MOhm, until VB, VDSR and VBB stay
+within 1% of their final values. A pad held at a bias during power-up slows
+start-up, and no bench runs that case. The hold bench holds one column while
+the others are in bypass, whereas test mode holds every column. Its worst
+figure, 0.279%, is at fast process, 1.08 V and 70 C (document "Crossings
+outside the locked corners").
 
 All five planted faults are caught in the same runs: the NMOS half of the bus
 gate of slice 0 left out of the mux (bus_range), the spare gate of slice 3 on
