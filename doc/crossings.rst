@@ -174,10 +174,9 @@ sink drain at VDSR at the two hot cases at 1.08 V, where the plain cascode had
 missed the bus range (2.01% and 3.32%), and the busrange bench reads under
 0.08% there. Its figures carry the droop of the held current, which offsets
 part of the change with bus level, so they understate the column's
-sensitivity to its bus (buslinesink datasheet, Results). The start-up figures hold for the
-start-up bench's conditions (supply and IREF ramped together over 10 us, PAD
-to ground through 1 MOhm), and a pad held at a bias during power-up slows
-start-up.
+sensitivity to its bus. The start-up figures hold for the bench's ramp and pad
+load, and a pad held at a bias during power-up slows start-up (buslinesink
+datasheet, Results).
 The closest margins are the cascode's room in calibration at the fast process
 (93 to 95 mV against 50 mV), VDSR at slow process and 70 C (244 mV against
 250 mV) and the sink drain match there (0.46 mV against 0.5 mV), which rise
